@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/vantia.toml
 
-.PHONY: all frontend test unit signoff crossings starter clean
+.PHONY: all frontend test unit core layout signoff crossings starter clean
 
 all: frontend
 
@@ -19,7 +19,17 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+# Write the core's netlist from the tia's devices
+core:
+	tclsh scripts/coregen.tcl
+
+# Build the drawn core from its Magic script into build/layout
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

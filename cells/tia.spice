@@ -3,10 +3,20 @@
 
 * inverter
 * 71 uA from the tree at gm/ID near 19, 1.4 mS, 48 um2 for a 1 mV Vt sigma
-XMN out in vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.6 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN2 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN3 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN4 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN5 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN6 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN7 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMN8 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
 * gate AC-coupled to in, DC at pbias from the 5/0.3 reference diode (8:1 by width)
 * adds 0.9 mS in the band
-XMP out gp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP1 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMP2 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMP3 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMP4 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 ps=10.29
 
 * coupling to the PMOS gate
 * 1.2 pF against 62 fF of PMOS gate keeps 95 % of the PMOS gm
@@ -18,10 +28,10 @@ XRB gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=270
 * feedback resistor, four equal segments
 * 1 um wide to keep the width term out of the sheet spread
 * sized for 100.0 kOhm transimpedance at 10 kHz, tt
-XRF1 out rf1 vss sky130_fd_pr__res_high_po w=1 l=78.1
-XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1 l=78.1
-XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1 l=78.1
-XRF4 rf3 in vss sky130_fd_pr__res_high_po w=1 l=78.1
+XRF1 out rf1 vss sky130_fd_pr__res_high_po w=1.41 l=110.6
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=110.6
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=110.6
+XRF4 rf3 in vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 
 * level shift
 * 0.45 MOhm draws about 1.4 uA through RF, which lifts the output 0.14 V
@@ -32,8 +42,8 @@ XRS in vss vss sky130_fd_pr__res_high_po w=0.35 l=485
 
 * feedback capacitor, two equal units
 * 37 fF in all, the zero that removes the two-pole peaking
-XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * estimated wire loads
 CWIN in vss 8f

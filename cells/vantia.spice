@@ -4,9 +4,8 @@
 * bias tree, pedestal into the signal input
 Xbias ibias pbias tailp tailn in nbias vdd vss bias
 
-* signal and dummy tias
-Xsig in sig_out pbias vdd vss tia
-Xref ref_in ref_out pbias vdd vss tia
+* signal and dummy tias, drawn as one core
+Xcore in sig_out ref_in ref_out pbias vdd vss tia_core
 
 * dummy photodiode, 1 pF
 XCPD ref_in vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
