@@ -1,8 +1,10 @@
 * tia
 .subckt tia in out pbias vdd vss
 
-* inverter
+* inverter, eight NMOS and four PMOS fingers
 * 71 uA from the tree at gm/ID near 19, 1.4 mS, 48 um2 for a 1 mV Vt sigma
+* Fingers of 10 um stay in the model bin of one wide device, and each
+* carries half of the diffusion that it shares with its neighbour.
 XMN1 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XMN2 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XMN3 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
@@ -26,7 +28,8 @@ XCC in gp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XRB gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=270
 
 * feedback resistor, four equal segments
-* 1 um wide to keep the width term out of the sheet spread
+* 1.41 um, a width that the kit's generator draws, keeps the width term
+* out of the sheet spread
 * sized for 100.0 kOhm transimpedance at 10 kHz, tt
 XRF1 out rf1 vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=110.6
@@ -41,7 +44,9 @@ XRF4 rf3 in vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 XRS in vss vss sky130_fd_pr__res_high_po w=0.35 l=485
 
 * feedback capacitor, two equal units
-* 37 fF in all, the zero that removes the two-pole peaking
+* 45 fF in all, the zero that removes the two-pole peaking
+* RF's body capacitance grows with its width and acts against CF, so the
+* two are sized together at fast_hot and slow_cold.
 XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 

@@ -1,9 +1,4 @@
 # tia_core netlist writer
-#
-# Types out cells/tia_core.spice from the devices of cells/tia.spice: the
-# signal half with every internal net and instance suffixed _sig, the dummy
-# half suffixed _ref. Ideal elements (the estimated wire loads) are left out,
-# because LVS refuses them and the drawn core brings its own.
 
 namespace eval coregen {
     variable ports {in_sig out_sig in_ref out_ref pbias vdd vss}
@@ -71,7 +66,9 @@ proc coregen::fields {words} {
         [lindex $words $model] [lrange $words [expr {$model + 1}] end]]
 }
 
-# One half of the core: tia's ports mapped, its own nets and names suffixed
+# Map one half of the core
+# Internal nets and instance names take the suffix. The wire loads are left
+# out, because LVS refuses ideal elements and the drawn core brings its own.
 proc coregen::half {ports devices suffix} {
     set map [dict create in in_$suffix out out_$suffix pbias pbias vdd vdd vss vss]
     if {[lsort $ports] ne [lsort [dict keys $map]]} {

@@ -20,24 +20,28 @@ proc loop_main {} {
     }
     set root [pwd]
     set netlist [loop_read $env(SIGNOFF_NETLIST)]
+    set schematic [loop_read [file join $root cells tia_core.spice]]
     set top [loop_read [file join $root cells vantia.spice]]
 
-    # Split the signal tia's inverter drains from its output
-    lassign [loopnet::subckt $netlist tia] ports body
-    set broken [loopnet::break_drains $body out drv]
+    # Split the signal inverter's drains from its output
+    set expected [loopnet::widths [lindex [loopnet::subckt $schematic tia_core] 1] out_sig]
+    lassign [loopnet::subckt $netlist tia_core] ports body
+    set broken [loopnet::break_drains $body out_sig drv_sig {in_sig gp_sig} $expected]
+    puts [format "loop: moved %g um of nfet and %g um of pfet from out_sig to drv_sig" \
+        [dict get $expected nfet] [dict get $expected pfet]]
     set cells ""
     foreach {kind voltage current} {v 1 0 i 0 1} {
         set injected $broken
-        lappend injected "Vinj out drv dc 0 ac $voltage"
-        lappend injected "Iinj 0 drv dc 0 ac $current"
-        append cells [loopnet::format tia_$kind $ports $injected]
+        lappend injected "Vinj out_sig drv_sig dc 0 ac $voltage"
+        lappend injected "Iinj 0 drv_sig dc 0 ac $current"
+        append cells [loopnet::format tia_core_$kind $ports $injected]
     }
 
     # Make one front end for each injection
     lassign [loopnet::subckt $top vantia] top_ports top_body
     foreach kind {v i} {
         append cells [loopnet::format vantia_$kind $top_ports \
-            [loopnet::retarget $top_body Xsig tia_$kind]]
+            [loopnet::retarget $top_body Xcore tia_core_$kind]]
     }
 
     # Write the deck
@@ -67,8 +71,8 @@ proc loop_main {} {
     puts $channel "set wr_singlescale"
     puts $channel "set wr_vecnames"
     puts $channel "ac dec 50 10k 2g"
-    puts $channel "let tv = -v(xv.xsig.drv)/v(xv.sig_out)"
-    puts $channel "let ti = -(1+i(v.xi.xsig.vinj))/i(v.xi.xsig.vinj)"
+    puts $channel "let tv = -v(xv.xcore.drv_sig)/v(xv.sig_out)"
+    puts $channel "let ti = -(1+i(v.xi.xcore.vinj))/i(v.xi.xcore.vinj)"
     puts $channel "wrdata loop.txt tv ti"
     puts $channel ".endc"
     puts $channel ".end"

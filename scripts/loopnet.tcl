@@ -51,25 +51,137 @@ proc loopnet::subckt {text name} {
     return [list $ports $body]
 }
 
-# Move the drains of every MOS on net from onto net to
-proc loopnet::break_drains {body from to} {
-    set moved {}
+# Split an instance into name, nets, cell and parameters
+proc loopnet::fields {words} {
+    set cell [expr {[llength $words] - 1}]
+    for {set index 1} {$index < [llength $words]} {incr index} {
+        if {[string first = [lindex $words $index]] >= 0} {
+            set cell [expr {$index - 1}]
+            break
+        }
+    }
+    return [list [lindex $words 0] [lrange $words 1 [expr {$cell - 1}]] \
+        [lindex $words $cell] [lrange $words [expr {$cell + 1}] end]]
+}
+
+# Return nfet or pfet for a kit MOS, else nothing
+proc loopnet::kind {words} {
+    if {![string match -nocase x* [lindex $words 0]]} {
+        return ""
+    }
+    lassign [loopnet::fields $words] name nets cell
+    if {![regexp -nocase {^sky130_fd_pr__([np]fet)_} $cell -> kind]} {
+        return ""
+    }
+    if {[llength $nets] != 4} {
+        error "loopnet: $name has [llength $nets] nets, expected drain, gate, source and bulk"
+    }
+    return [string tolower $kind]
+}
+
+# Return the width of one MOS in um, times its multiplier
+proc loopnet::width {words} {
+    lassign [loopnet::fields $words] name nets cell parameters
+    set values [dict create m 1]
+    foreach parameter $parameters {
+        lassign [split $parameter =] key value
+        dict set values [string tolower $key] $value
+    }
+    if {[dict exists $values mult]} {
+        dict set values m [dict get $values mult]
+    }
+    if {![dict exists $values w]} {
+        error "loopnet: $name has no width"
+    }
+
+    # Read a bare width in um, as the kit's scale option does
+    set number {[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    set value [dict get $values w]
+    if {![regexp -nocase "^($number)(u|um|n|nm)?\$" $value -> width unit]} {
+        error "loopnet: cannot read the width of $name ($value)"
+    }
+    if {[string match -nocase n* $unit]} {
+        set width [expr {$width * 1e-3}]
+    }
+    set multiplier [dict get $values m]
+    if {![regexp "^$number\$" $multiplier]} {
+        error "loopnet: cannot read the multiplier of $name ($multiplier)"
+    }
+    return [expr {double($width) * $multiplier}]
+}
+
+# Add up the nfet and pfet widths with a source or drain on net
+proc loopnet::widths {body net} {
+    set totals [dict create nfet 0.0 pfet 0.0]
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [loopnet::kind $words]
+        if {$kind eq ""} continue
+        lassign [lindex [loopnet::fields $words] 1] drain gate source
+        if {[string equal -nocase $drain $net] || [string equal -nocase $source $net]} {
+            dict set totals $kind [expr {[dict get $totals $kind] + [loopnet::width $words]}]
+        }
+    }
+    return $totals
+}
+
+# Move the MOS gated by gates off net from onto net to
+proc loopnet::break_drains {body from to gates expected} {
+    foreach kind {nfet pfet} {
+        if {[dict get $expected $kind] <= 0} {
+            error "loopnet: the schematic has no $kind drain on net $from"
+        }
+    }
+
+    # Refuse a break net that is already wired
+    foreach line $body {
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string equal -nocase $word $to]} {
+                error "loopnet: net $to is already in use"
+            }
+        }
+    }
+
+    # Move whichever of source and drain sits on the output
     set result {}
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
-        set model [lindex $words 5]
-        if {[string match -nocase x* [lindex $words 0]]
-                && [regexp {^sky130_fd_pr__[np]fet_01v8$} $model]
-                && [lindex $words 1] eq $from} {
-            lset words 1 $to
-            lappend moved [string range $model 14 17]
-            set line [join $words " "]
+        if {[loopnet::kind $words] ne ""
+                && [lsearch -nocase -exact $gates [lindex $words 2]] >= 0} {
+            foreach index {1 3} {
+                if {[string equal -nocase [lindex $words $index] $from]} {
+                    lset words $index $to
+                    set line [join $words " "]
+                }
+            }
         }
         lappend result $line
     }
+
+    # Check that no finger was left behind
+    set left {}
+    foreach line $result {
+        set words [regexp -all -inline {\S+} $line]
+        if {[loopnet::kind $words] eq ""} continue
+        if {[lsearch -nocase -exact [lrange $words 1 4] $from] >= 0} {
+            lappend left [lindex $words 0]
+        }
+    }
+    if {[llength $left]} {
+        error "loopnet: [join $left {, }] still on net $from after the break"
+    }
+
+    # Check the moved widths against the schematic
+    set moved [loopnet::widths $result $to]
     foreach kind {nfet pfet} {
-        if {$kind ni $moved} {
+        set want [dict get $expected $kind]
+        set got [dict get $moved $kind]
+        if {$got == 0} {
             error "loopnet: no $kind drain on net $from"
+        }
+        if {abs($got - $want) > 1e-6 * $want} {
+            error [::format "loopnet: moved %g um of %s off net %s, the schematic has %g um" \
+                $got $kind $from $want]
         }
     }
     return $result
@@ -82,14 +194,8 @@ proc loopnet::retarget {body instance cell} {
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] $instance]} {
-            set last [llength $words]
-            for {set index 1} {$index < [llength $words]} {incr index} {
-                if {[string first = [lindex $words $index]] >= 0} {
-                    set last $index
-                    break
-                }
-            }
-            lset words [expr {$last - 1}] $cell
+            set nets [llength [lindex [loopnet::fields $words] 1]]
+            lset words [expr {$nets + 1}] $cell
             set line [join $words " "]
             incr count
         }
