@@ -1,21 +1,14 @@
 core_ac: drawn core alone, transimpedance of out_sig - out_ref
 .include cells/tia_core.spice
-.include cells/bias.spice
-.include cells/trimdac.spice
 
-* supply and bias
+* supply
 Vdd vdd 0 {vdd}
-Ibias vdd ibias dc 10u
-Rbias vdd ibias 10Meg
 
-* tree, pedestal into the signal input, tails loaded as the pair would
-Xbias ibias pbias tailp tailn in_sig nbias vdd 0 bias
-Rtailp vdd tailp 1k
-Rtailn vdd tailn 1k
-
-* trim at code 16 into the dummy input
-Xdac in_ref 0 0 0 0 b4 nbias vdd 0 trimdac
-Rb4 vdd b4 1k
+* pbias from the bias tree's PMOS reference, a 5/0.3 diode at the 10 uA
+* bench current, so the core runs at the front end's current
+XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Ibias pbias 0 dc 10u
+Rbias pbias 0 10Meg
 
 * photodiode beside the signal input, the dummy's 1 pF MIM
 Iph 0 in_sig dc 0 ac 1

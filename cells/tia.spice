@@ -25,7 +25,11 @@ XMP4 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 
 XCC in gp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 * 0.25 MOhm with CC puts the coupling corner near 500 kHz (tau 0.32 us),
 * short enough for start-up under light, for 0.26 pA/rtHz (4kT/R) at the input
-XRB gp pbias vss sky130_fd_pr__res_high_po w=0.35 l=270
+* four segments of 67.5 um, as drawn
+XRB1 gp rb1 vss sky130_fd_pr__res_high_po w=0.35 l=67.5
+XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=67.5
+XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=67.5
+XRB4 rb3 pbias vss sky130_fd_pr__res_high_po w=0.35 l=67.5
 
 * feedback resistor, four equal segments
 * 1.41 um, a width that the kit's generator draws, keeps the width term
@@ -41,18 +45,28 @@ XRF4 rf3 in vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 * above the input so the post-amplifier's tail sinks keep 0.12 V at
 * slow_cold under 1 uA of light. The lift follows the sheet ratio RF/RS and
 * adds 0.19 pA/rtHz.
-XRS in vss vss sky130_fd_pr__res_high_po w=0.35 l=485
+* eight segments of 60.625 um, as drawn
+XRS1 in rs1 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS6 rs5 rs6 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
+XRS8 rs7 vss vss sky130_fd_pr__res_high_po w=0.35 l=60.625
 
 * feedback capacitor, two equal units
-* 45 fF in all, the zero that removes the two-pole peaking
+* 43 fF in all, the zero that removes the two-pole peaking
 * RF's body capacitance grows with its width and acts against CF, so the
-* two are sized together at fast_hot and slow_cold.
-XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* two are sized together at fast_hot and slow_cold, on the extracted core.
+XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
+XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
 
 * estimated wire loads
 CWIN in vss 8f
 CWOUT out vss 8f
+* in to out, read from the drawn core's extraction and taken out of CF
+CWIO in out 6f
 CWGP gp vss 4f
 
 .ends
