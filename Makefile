@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/vantia.toml
 
-.PHONY: all frontend test unit core layout signoff crossings starter clean
+.PHONY: all frontend test unit core layout plot signoff crossings starter clean
 
 all: frontend
 
@@ -29,6 +29,10 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
 
+# Render the built core for the docs
+plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tia_core.gds doc/tia_core_layout.png
+
 signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -36,7 +40,7 @@ signoff: layout
 	done
 
 # Run each block's shortest bench at the crossings outside CI
-crossings:
+crossings: layout
 	tclsh scripts/crossings.tcl
 
 # Show the self-biased starter inverter at typical and slow_cold

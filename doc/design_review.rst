@@ -149,8 +149,10 @@ Second review
      - CF is two equal MIM units and RF four equal segments in the
        schematic, so the layout can place both ABBA about the inverter's
        axis without a schematic change.
-     - Later: the drawn ``tia_core``, whose description carries the ABBA
-       rule, is on ``signoff/pending``.
+     - The drawn ``tia_core`` places the inverter fingers, both CF units
+       of each side and the RF segments ABBA (see the note on the drawn
+       core). No run can show the gradient, so this stands on the layout
+       script alone.
 
 Review of the changes in the first build
 ----------------------------------------
@@ -263,3 +265,67 @@ current 2 or 5 us late, the trim residual and reach over 30 samples at every
 corner, the leakage of the regulator after the timer at fast_hot, the noise
 with the 0.45 MOhm level shift (1.244 pA/rtHz at tt), and the TIA under
 5 uA of light.
+
+Review of the drawn core
+------------------------
+
+Before the core was drawn, its plan went to a fresh review with the
+specification, the plan, the locked limits, the circuits as built and the
+PDK. The review ran one-corner benches with the devices under test changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RF was 1 um wide, which no res_high_po generator draws. At 1.41 um
+       each segment's body capacitance roughly doubles and acts against CF,
+       and the front end peaked by 0.67 dB at fast_hot. At 0.69 um the
+       bandwidth at slow_cold fell to 20.39 MHz.
+     - Blocks peaking.
+     - RF is drawn 1.41 um wide, and CF was tuned with it at fast_hot and
+       slow_cold.
+     - ``ac`` and ``tia_ac`` at every corner.
+   * - Extraction costs bandwidth through coupling from a TIA's input to
+       its output, about 0.2 MHz a femtofarad at slow_cold, while
+       capacitance to ground costs little. Metal over a resistor body is
+       written as capacitance to ground and hides coupling.
+     - Blocks bandwidth at slow_cold.
+     - Each TIA's input and output leave the inverter row on opposite
+       sides, no signal metal crosses a resistor body, and CF was retuned
+       on the extracted front end, equally on both sides.
+     - ``ac`` on the extracted core at every corner; ``signoff extract``
+       for the coupling (see the note on the drawn core).
+   * - The schematic's single 80/0.6 NMOS and 40/0.3 PMOS would be drawn as
+       narrow fingers in other model bins, which moves threshold, mismatch
+       and peaking.
+     - Costs margin.
+     - Fingers of 10 um, written into the schematic as repeated
+       instances, keep the bin of the wide device. CF was tuned after.
+     - ``ac`` at every corner; LVS of ``tia_core``.
+   * - The loop bench could not break an extracted loop. It looked for
+       ``.subckt tia`` and moved a device only where the output was its
+       first terminal, while Magic writes source and drain either way. With
+       part of the width left behind it read a false margin.
+     - Blocks stability.
+     - The bench moves every source or drain on ``out_sig`` of each MOS
+       gated by ``in_sig`` or ``gp_sig``, and fails unless none is left on
+       that net and the moved widths equal the schematic's.
+     - ``loop`` at every corner on the extracted core. Tests in
+       ``tests/test_loopnet.tcl`` with swapped source and drain, a finger
+       left behind and a short width.
+   * - Two netlists of one TIA could drift apart: the reference check's
+       rows bind to ``tia``, LVS to ``tia_core``.
+     - Cosmetic.
+     - ``cells/tia_core.spice`` is written from ``cells/tia.spice`` by
+       ``scripts/coregen.tcl``. The noise row is judged on the extracted
+       core, and the schematic figure is given beside it in the README.
+     - ``tests/test_core.tcl``: the committed netlist is what the writer
+       makes, and each half equals ``tia`` without its wire loads.
+
+The layout itself met one more case, a long middle link in each RF chain
+that raised the peaking of the core to 0.67 dB at fast_hot. It is described
+with its fix in the note on the drawn core.

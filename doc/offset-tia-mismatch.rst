@@ -19,5 +19,7 @@ Fix
   hangs more capacitance on the coupling node and cost more bandwidth at
   slow_cold than it saved in offset. The ``offset`` bench read 3.96 mV at
   tt with these sizes. After later changes to the bias tree and the level
-  shift redrew the samples, the last ``signoff run`` reads 4.46 mV, and the
-  trim leaves at most 0.50 mV over 30 samples at each corner (``trim``).
+  shift redrew the samples, and the NMOS was split into eight 10/0.6
+  fingers for the drawn core, the last ``signoff run`` reads 4.03 mV, and
+  the trim leaves at most 0.47 mV over 30 samples at each corner
+  (``trim``).

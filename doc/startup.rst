@@ -37,9 +37,10 @@ PMOS coupling node under light
   Fix: the bias resistor is 0.25 MOhm (tau 0.32 us at tt), for 0.26 pA/rtHz
   of input noise instead of 0.20.
 
-With both fixes the last ``signoff run`` reads 0.9 to 3.1 us over the five
-corners at code 0 (``startup``), and at most 4.79 us (ff) over 10 mismatch
-samples at each corner (row ``startup_mismatch``).
+With both fixes the last ``signoff run`` (with the core extracted) reads
+1.06 to 3.26 us over the five corners at code 0 (``startup``), and at most
+4.79 us (ff) over 10 mismatch samples at each corner (row
+``startup_mismatch``).
 
 Open cases
   A second review found three cases that the regulator and its timer do not

@@ -13,8 +13,9 @@ Transimpedance under 85 kOhm at fast_hot
   fast_hot (low sheet, 85 C).
 
   Fix: RF is sized for 100.0 kOhm of transimpedance at tt. The ``tia_ac``
-  and ``ac`` benches now read 100.0 kOhm at tt, 88.8 kOhm at fast_hot and
-  109.6 kOhm at slow_cold (last ``signoff run``).
+  and ``ac`` benches now read 100.0 kOhm at tt, 88.6 kOhm at fast_hot and
+  110.0 kOhm at slow_cold (last ``signoff run``, RF drawn 1.41 um wide and
+  the core extracted).
 
 Peaking at fast_hot
   With 0.5 um devices and CF between 32 and 50 fF the tia peaked by 0.9 to
@@ -26,6 +27,7 @@ Peaking at fast_hot
   MIM units. Over every size set tried (NMOS 45/0.45 to 100/0.6, PMOS 40/0.3
   to 60/0.6, two currents, CF in steps of 0.1 um), the front end gave 20.4
   to 21.1 MHz at slow_cold where fast_hot peaked by 0.4 dB, so CF sets that
-  balance and the sizes barely move it. Those grid runs are not kept. The
-  front end now gives 21.0 MHz at slow_cold and 0.42 dB at fast_hot
-  (``ac`` in the last ``signoff run``).
+  balance and the sizes barely move it. Those grid runs are not kept. CF
+  was tuned again for the drawn core (see the note on the drawn core), and
+  the front end now gives 20.6 MHz at slow_cold and 0.45 dB at fast_hot
+  with the core extracted (``ac`` in the last ``signoff run``).

@@ -34,40 +34,54 @@ v(outp) - v(outn) positive.
 
 The circuits are hand-written SPICE on sky130_fd_pr__nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, run from 1.71 to 1.89 V and from -40 to 85 C.
-Every block is simulated as its schematic, with junction areas and estimated
-wire loads. No block is drawn yet.
+The signal and dummy TIAs are drawn as one common-centroid cell, `tia_core`,
+from a Magic script that places the PDK's device generators
+(`layout/tia_core.tcl`, see `doc/tia-core-layout.rst`). It is DRC and LVS
+clean, and every front-end row is simulated with it extracted. The
+post-amplifier, the bias tree and the DAC are simulated as schematics, with
+junction areas and estimated wire loads.
 
 ## Results
 
-All figures are from the schematic, from one `signoff run
-signoff/vantia.toml` on this tree (the table that the run leaves in
-`build/signoff/vantia/spec/table.md`). Corners are tt, ss and ff at 27 C and
-1.8 V, slow_cold (ss, 1.71 V, -40 C, passives high) and fast_hot (ff, 1.89 V,
-85 C, passives low).
+The figures come from one `signoff run` of each configuration on this tree
+(the tables that the runs leave in `build/signoff/NAME/spec/table.md`).
+Front-end figures are taken with the core extracted and the other blocks
+as schematics. The tia rows of the reference check are taken on the
+schematic `tia`. Corners are tt, ss and ff at 27 C and 1.8 V, slow_cold (ss,
+1.71 V, -40 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low).
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| transimpedance, front end | 85 to 115 kOhm | 88.8 / 109.6 kOhm | fast_hot / slow_cold | schematic |
-| bandwidth of outp - outn | at least 20 MHz | 21.0 MHz | slow_cold | schematic |
-| bandwidth, stretch | at least 25 MHz | 21.0 MHz (missed) | slow_cold | schematic |
-| peaking | at most 0.5 dB | 0.42 dB | fast_hot | schematic |
-| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.24 pA/rtHz | tt | schematic |
-| supply current | at most 400 uA | 357 uA | tt | schematic |
-| untrimmed offset, sigma of 30 samples | at most 6 mV | 4.46 mV | tt | schematic |
-| offset after trim, 10 and 30 samples a corner | at most 1 mV | 0.50 mV | ff | schematic |
-| offset after trim, stretch | at most 0.5 mV | 0.5002 mV (missed) | ff | schematic |
-| wrong bits, 1 uA PRBS7 at 25 Mb/s | 0 | 0 | every corner | schematic |
-| phase margin of the TIA loop | at least 60 deg | 66.4 deg | fast_hot | schematic |
-| start-up after a 1 us supply ramp, code 0 | at most 5 us | 3.05 us | slow_cold | schematic |
-| start-up, 10 mismatch samples a corner | at most 5 us | 4.79 us | ff | schematic |
-| post-amplifier gain | 1.8 to 2.2 | 1.87 / 2.12 | fast_hot / slow_cold | schematic |
-| tail sink Vds, dark | at least 0.15 V | 0.194 V | slow_cold | schematic |
-| tail sink Vds, 1 uA of light | at least 0.1 V | 0.122 V | slow_cold | schematic |
-| tia alone: transimpedance at tt | 99 to 101 kOhm | 100.0 kOhm | tt | schematic |
-| tia alone: bandwidth at tt, ss, ff | at least 20 MHz | 25.7 MHz | ff | schematic |
-| tia alone: peaking at tt, ss, ff | at most 0.5 dB | 0.14 dB | ss | schematic |
-| tia alone: input noise | at most 1.2 pA/rtHz | 0.88 pA/rtHz | tt | schematic |
-| tia alone: supply current | at most 80 uA | 72.4 uA | tt | schematic |
+| transimpedance, front end | 85 to 115 kOhm | 88.56 / 109.99 kOhm | fast_hot / slow_cold | extracted core |
+| bandwidth of outp - outn | at least 20 MHz | 20.62 MHz | slow_cold | extracted core |
+| bandwidth, stretch | at least 25 MHz | 20.62 MHz (missed) | slow_cold | extracted core |
+| peaking | at most 0.5 dB | 0.452 dB | fast_hot | extracted core |
+| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.273 pA/rtHz (schematic core: 1.235) | tt | extracted core |
+| supply current | at most 400 uA | 365 uA | tt | extracted core |
+| untrimmed offset, sigma of 30 samples | at most 6 mV | 4.03 mV | tt | extracted core |
+| offset after trim, 10 samples a corner | at most 1 mV | 0.456 mV | ff | extracted core |
+| offset after trim, 30 samples a corner | at most 1 mV | 0.468 mV | slow_cold | extracted core |
+| offset after trim, stretch | at most 0.5 mV | 0.456 mV | ff | extracted core |
+| wrong bits, 1 uA PRBS7 at 25 Mb/s | 0 | 0 | every corner | extracted core |
+| phase margin of the TIA loop | at least 60 deg | 67.9 deg | fast_hot | extracted core |
+| start-up after a 1 us supply ramp, code 0 | at most 5 us | 3.26 us | slow_cold | extracted core |
+| start-up, 10 mismatch samples a corner | at most 5 us | 4.79 us | ff | extracted core |
+| post-amplifier gain | 1.8 to 2.2 | 1.873 / 2.125 | fast_hot / slow_cold | extracted core |
+| tail sink Vds, dark | at least 0.15 V | 0.196 V | slow_cold | extracted core |
+| tail sink Vds, 1 uA of light | at least 0.1 V | 0.125 V | slow_cold | extracted core |
+| core alone: transimpedance | 85 to 115 kOhm | 88.51 / 110.01 kOhm | fast_hot / slow_cold | extracted core |
+| core area | | 11543 um2 (91.84 x 125.69 um) | | layout |
+| tia alone: transimpedance at tt | 99 to 101 kOhm | 100.03 kOhm | tt | schematic |
+| tia alone: bandwidth at tt, ss, ff | at least 20 MHz | 25.03 MHz | ff | schematic |
+| tia alone: peaking at tt, ss, ff | at most 0.5 dB | 0.066 dB | ss | schematic |
+| tia alone: input noise | at most 1.2 pA/rtHz | 0.875 pA/rtHz | tt | schematic |
+| tia alone: supply current | at most 80 uA | 76.0 uA | tt | schematic |
+
+The specification holds the noise on the schematic. CI judges it with the
+core extracted, and the schematic core's figure beside it is from `signoff
+sim signoff/vantia.toml noise --corner tt --schematic`. signoff labels every
+front-end row "met on the schematic", because the post-amplifier, the bias
+tree and the DAC are not drawn yet.
 
 The post-amplifier gain, both tail rows, the 30-sample trim run and the
 start-up over mismatch are rows of the project's own, added where a review
@@ -79,20 +93,22 @@ listed in `signoff/pending` and in `doc/crossings.rst`. Three start-up cases
 found by review (a brown-out at -40 C, a late bias current, mismatch at one
 crossing) are open too; `doc/startup.rst` describes them.
 
-The Verilog-A model, its bench and the drawn core of both TIAs are not built
-yet. They stand in `signoff/pending`, which CI prints, so the run ends
-SIGNOFF OPEN.
+The Verilog-A model and its bench are not built yet. They stand in
+`signoff/pending`, which CI prints, so the front end's run ends SIGNOFF
+OPEN. The core's own run, `signoff run signoff/tia_core.toml`, ends SIGNOFF
+PASS.
 
 ## Getting started
 
-You need ngspice 45, the SKY130A kit under `$PDK_ROOT`, Tcl 8.6 with tcllib,
-GNU make, and `signoff`, the project's sign-off tool. `signoff` is installed
-on the project's machines and is not part of this repository. On a fresh
-machine, run:
+You need ngspice 45, the SKY130A kit under `$PDK_ROOT`, Magic with the
+kit's tech files, Tcl 8.6 with tcllib, GNU make, and `signoff`, the
+project's sign-off tool, which runs Magic, netgen and KLayout for DRC, LVS
+and extraction. `signoff` is installed on the project's machines and is not
+part of this repository. On a fresh machine, run:
 
 ```
 make        # the front end at typical, with its figures printed
-make test   # the Tcl tests, then signoff run on every configuration in signoff/
+make test   # the Tcl tests, the core's layout, then signoff run on every configuration in signoff/
 ```
 
 `make test` is the test command that CI calls through `.ci/run`, which also
@@ -116,7 +132,8 @@ signoff sim signoff/vantia.toml ac --corner tt
 | cell | ports | job |
 |---|---|---|
 | `vantia` | in outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd vss | top level, connections only, and the dummy's 1 pF MIM |
-| `tia` | in out pbias vdd vss | inverter with AC-coupled PMOS gate, RF, CF, level-shift resistor |
+| `tia_core` | in_sig out_sig in_ref out_ref pbias vdd vss | both TIAs as one drawn common-centroid cell, its netlist written from `tia` |
+| `tia` | in out pbias vdd vss | inverter with AC-coupled PMOS gate, RF, CF, level-shift resistor; the reference check's cell |
 | `postamp` | inp inn outp outn tailp tailn vdd vss | degenerated NMOS pair, res_high_po loads, 0.5 pF inputs |
 | `bias` | ibias pbias tailp tailn ped nbias vdd vss | mirror tree, PMOS reference for pbias, DAC reference, 16-unit pedestal |
 | `trimdac` | out b0 b1 b2 b3 b4 nbias vdd vss | 31 unit sinks in binary groups, switched by the trim pins |
@@ -133,6 +150,7 @@ next stage and feeds it through a real source impedance, except `trim` and
 | bench | what it measures |
 |---|---|
 | `tia_ac`, `tia_noise`, `tia_supply` | the tia alone between a 1 pF photodiode and a 0.5 pF load |
+| `core_ac` | the extracted core alone, out_sig - out_ref, each output loaded with 0.5 pF (`signoff/tia_core.toml`) |
 | `ac` | transimpedance at the TIA outputs, bandwidth and peaking at outp - outn, post-amplifier gain, tail Vds |
 | `noise` | input-referred noise current of the front end |
 | `supply` | supply current after settling |
@@ -154,8 +172,9 @@ measures the first code again at the end.
 |---|---|
 | `cells/` | one block a file |
 | `benches/` | ngspice decks; `receive_source.spice` is generated by `scripts/prbs.tcl` |
-| `scripts/` | Tcl: trim search, bench measurements, loop-break netlists |
-| `signoff/` | `vantia.toml`, the locked `vantia.limits.toml`, `pending` |
+| `scripts/` | Tcl: trim search, bench measurements, loop-break netlists, the core's netlist writer |
+| `layout/` | `tia_core.tcl`, the Magic script of the drawn core (`make layout` builds it into `build/layout/`); `plot.py` renders it for the docs (`make plot`, KLayout's Python module) |
+| `signoff/` | `vantia.toml` and `tia_core.toml`, the locked limits files they include, `pending` |
 | `tests/` | Tcl tests (`tclsh tests/run.tcl`), inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `sweeps/` | runs outside CI: `crossings.toml` and the record `crossings.txt` that `make crossings` writes |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout plot |
