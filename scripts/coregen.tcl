@@ -1,54 +1,21 @@
 # tia_core netlist writer
 
+source [file join [file dirname [info script]] loopnet.tcl]
+
 namespace eval coregen {
     variable ports {in_sig out_sig in_ref out_ref pbias vdd vss}
 }
 
-# Return {ports devices} of one subcircuit, comments and blank lines dropped
+# Return {ports devices} of one subcircuit, each device as a list of words
 proc coregen::read_subckt {text name} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "coregen: continuation line with nothing to continue"
-            }
-            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
-            continue
-        }
-        lappend lines $line
-    }
-
-    set inside 0
-    set ports {}
+    lassign [loopnet::subckt $text $name] ports body
     set devices {}
-    foreach line $lines {
+    foreach line $body {
         set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-            if {$inside || $ports ne ""} {
-                error "coregen: subcircuit $name is defined twice"
-            }
-            set inside 1
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {!$inside} continue
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {[string index $first 0] eq "."} {
+        if {[string index [lindex $words 0] 0] eq "."} {
             error "coregen: '$line' inside $name is not a device"
         }
         lappend devices $words
-    }
-    if {$ports eq ""} {
-        error "coregen: no subcircuit $name"
-    }
-    if {$inside} {
-        error "coregen: subcircuit $name has no .ends"
     }
     return [list $ports $devices]
 }
@@ -56,14 +23,7 @@ proc coregen::read_subckt {text name} {
 # Kit devices only: an X instance whose cell comes from the kit
 proc coregen::is_kit_device {words} {
     return [expr {[string match -nocase x* [lindex $words 0]]
-        && [llength [lsearch -all -inline -glob $words sky130_fd_pr__*]] == 1}]
-}
-
-# Split a kit device into name, nets, model and parameters
-proc coregen::fields {words} {
-    set model [lsearch -glob $words sky130_fd_pr__*]
-    return [list [lindex $words 0] [lrange $words 1 [expr {$model - 1}]] \
-        [lindex $words $model] [lrange $words [expr {$model + 1}] end]]
+        && [string match sky130_fd_pr__* [lindex [loopnet::fields $words] 2]]}]
 }
 
 # Map one half of the core
@@ -80,7 +40,7 @@ proc coregen::half {ports devices suffix} {
             if {[string match -nocase c* [lindex $words 0]]} continue
             error "coregen: '[join $words]' is neither a kit device nor a wire load"
         }
-        lassign [fields $words] name nets model parameters
+        lassign [loopnet::fields $words] name nets model parameters
         set mapped {}
         foreach net $nets {
             lappend mapped [expr {[dict exists $map $net] ? [dict get $map $net] : "${net}_$suffix"}]

@@ -16,7 +16,7 @@ proc core_half {text suffix} {
     set half {}
     foreach words $devices {
         if {![string match *_$suffix [lindex $words 0]]} continue
-        lassign [coregen::fields $words] name nets model parameters
+        lassign [loopnet::fields $words] name nets model parameters
         set mapped {}
         foreach net $nets {
             if {[dict exists $back $net]} {
