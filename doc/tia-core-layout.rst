@@ -32,11 +32,13 @@ The inverters and CF form one row at the top. Its outputs leave upward on
 met2 buses, and its inputs and PMOS gates leave downward. A TIA's input and
 output come near each other only over the heads of the second RF array,
 where each input leaves 3.3 to 4.6 um under its output bus. CC sits under
-the row, and the resistor arrays fill the rest. No signal metal crosses a
-resistor body, because Magic would write that coupling as capacitance to
-ground. Each side's RF chain runs from its output down and up the first
-array, across the tops to the second array, and down and up again to its
-input. The ports are labelled on met2, and vdd on met3.
+the row, and the resistor arrays fill the rest. No metal crosses a resistor
+body, because Magic would write that coupling as capacitance to ground. Only
+the generators' own terminal metal overlaps the ends of each body, by
+slivers of about 0.03 um2 (a KLayout count on the built GDS). Each side's RF
+chain runs from its output down and up the first array, across the tops to
+the second array, and down and up again to its input. The ports are labelled
+on met2, and vdd on met3.
 
 The cell is 91.84 um by 125.69 um, 11543 um2 (``signoff run
 signoff/tia_core.toml``, figure ``tia_core.area_um2``).
