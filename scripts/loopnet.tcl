@@ -94,14 +94,13 @@ proc loopnet::width {words} {
         error "loopnet: $name has no width"
     }
 
-    # Read a bare width in um, as the kit's scale option does
+    # Take only a bare number
+    # The kit sets scale=1u, so ngspice reads w=10 as 10 um and w=10u as
+    # 10 pm. A suffix would make this count differ from what is simulated.
     set number {[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    set value [dict get $values w]
-    if {![regexp -nocase "^($number)(u|um|n|nm)?\$" $value -> width unit]} {
-        error "loopnet: cannot read the width of $name ($value)"
-    }
-    if {[string match -nocase n* $unit]} {
-        set width [expr {$width * 1e-3}]
+    set width [dict get $values w]
+    if {![regexp "^$number\$" $width]} {
+        error "loopnet: cannot read the width of $name ($width)"
     }
     set multiplier [dict get $values m]
     if {![regexp "^$number\$" $multiplier]} {

@@ -32,9 +32,7 @@ case "loopnet: adds the widths on the signal output only" {
 case "loopnet: reads widths as written" {
     foreach {parameters want} {
         {W=10 L=0.6} 10.0
-        {w=10u l=0.6} 10.0
-        {w=10um l=0.6} 10.0
-        {w=420n l=0.6} 0.42
+        {w=0.42 l=0.6} 0.42
         {w=5 l=0.6 m=2} 10.0
         {w=5 l=0.6 mult=4} 20.0
     } {
@@ -48,6 +46,8 @@ case "loopnet: a width it cannot read fails" {
         "*cannot read the width of X0 ({wn})*"
     expect_error {loopnet::width {X0 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 w=10m l=0.6}} \
         "*cannot read the width of X0 (10m)*"
+    expect_error {loopnet::width {X0 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 w=10u l=0.6}} \
+        "*cannot read the width of X0 (10u)*"
     expect_error {loopnet::width {X0 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 l=0.6}} \
         "*X0 has no width*"
 }

@@ -2,7 +2,7 @@
 .subckt tia_core in_sig out_sig in_ref out_ref pbias vdd vss
 X0 vss in_sig out_sig vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.6
 X1 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.6
-X2 vss in_sig out_sig vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 W=10u l=0.6
+X2 vss in_sig out_sig vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 W=10 l=0.6
 X3 vdd gp_sig out_sig vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
 X4 out_sig gp_sig vdd vdd sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
 X5 vss in_ref out_ref vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.6
