@@ -13,7 +13,8 @@ Xdut in out pbias vdd 0 tia
 Cload out 0 0.5p
 
 .control
-noise v(out) Iph dec 40 1meg 20meg
+* 0.1 MHz steps, so the sweep ends on 20 MHz exactly
+noise v(out) Iph lin 191 1meg 20meg
 setplot noise1
 let noise_pa = vecmax(inoise_spectrum)*1e12
 echo "noise_pa = $&noise_pa"

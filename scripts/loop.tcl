@@ -1,27 +1,14 @@
 # Loop bench: Tian's double injection at the signal inverter's output
 source [file join [file dirname [info script]] loopnet.tcl]
-
-proc loop_read {path} {
-    if {![file readable $path]} {
-        error "loop: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] deck.tcl]
 
 proc loop_main {} {
     global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)]} {
-            error "loop: $name is not set"
-        }
-    }
+    deck::require {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     set root [pwd]
-    set netlist [loop_read $env(SIGNOFF_NETLIST)]
-    set schematic [loop_read [file join $root cells tia_core.spice]]
-    set top [loop_read [file join $root cells vantia.spice]]
+    set netlist [deck::read $env(SIGNOFF_NETLIST)]
+    set schematic [deck::read [file join $root cells tia_core.spice]]
+    set top [deck::read [file join $root cells vantia.spice]]
 
     # Split the signal inverter's drains from its output
     set expected [loopnet::widths [lindex [loopnet::subckt $schematic tia_core] 1] out_sig]
@@ -78,20 +65,12 @@ proc loop_main {} {
     puts $channel ".end"
     close $channel
 
-    # Run ngspice in the run folder with the kit's settings
-    set channel [open [file join $env(SIGNOFF_DIR) .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1"
-    close $channel
-    set log [file join $env(SIGNOFF_DIR) loop.log]
-    cd $env(SIGNOFF_DIR)
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "loop: ngspice failed, see $log"
-    }
-    cd $root
+    # Run ngspice in the run folder
+    deck::ngspice $env(SIGNOFF_DIR) $deck
     puts [exec tclsh [file join $root scripts margin.tcl]]
 }
 
 if {[catch loop_main message]} {
-    puts stderr $message
+    puts stderr "loop: $message"
     exit 1
 }

@@ -108,6 +108,35 @@ proc measure::interpolate {rows column x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
 
+# Noise
+
+# Highest input noise from fmin to fmax. The sweep must reach both ends, so a
+# sweep that stops short of fmax fails instead of reading low.
+proc measure::noise_peak {rows fmin fmax} {
+    check_rising $rows "frequency"
+    set slack 1e-9
+    if {[lindex $rows 0 0] > $fmin * (1 + $slack)} {
+        error "the sweep starts at [format %.6g [lindex $rows 0 0]] Hz, above [format %.6g $fmin]"
+    }
+    if {[lindex $rows end 0] < $fmax * (1 - $slack)} {
+        error "the sweep ends at [format %.6g [lindex $rows end 0]] Hz, below [format %.6g $fmax]"
+    }
+    set peak {}
+    foreach row $rows {
+        lassign $row frequency density
+        if {$frequency < $fmin * (1 - $slack) || $frequency > $fmax * (1 + $slack)} {
+            continue
+        }
+        if {$density <= 0} {
+            error "noise density [format %.6g $density] at [format %.6g $frequency] Hz"
+        }
+        if {$peak eq "" || $density > [lindex $peak 1]} {
+            set peak [list $frequency $density]
+        }
+    }
+    return $peak
+}
+
 # Receive
 
 proc measure::slice_errors {rows bits t0 ui threshold settle_bits} {

@@ -1,5 +1,7 @@
 # Trim code search
 
+source [file join [file dirname [info script]] deck.tcl]
+
 namespace eval trim {
     variable bits 5
     variable codes 32
@@ -138,15 +140,6 @@ proc trim::write_deck {path header netlist top} {
     puts $deck ".save v(outp) v(outn)"
     puts $deck ".end"
     close $deck
-}
-
-proc trim::write_spiceinit {dir} {
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa"
-    puts $init "set ng_nomodcheck"
-    puts $init "set norefvalue"
-    puts $init "set num_threads=1"
-    close $init
 }
 
 # Session
@@ -340,7 +333,7 @@ proc trim::run {dir header netlist top vdd simulator} {
 
     set deck [file join $dir trim.spice]
     write_deck $deck $header $netlist $top
-    write_spiceinit $dir
+    deck::spiceinit $dir
 
     catch {
         open_session $simulator $deck $dir

@@ -1,0 +1,12 @@
+noise of a 1 kOhm resistor at 27 C, 4kT/R = 4.0718 pA/rtHz at the input
+Iph 0 in dc 0 ac 1
+R1 in 0 1k
+C1 in 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(in) Iph lin 191 1meg 20meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

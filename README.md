@@ -56,7 +56,7 @@ schematic `tia`. Corners are tt, ss and ff at 27 C and 1.8 V, slow_cold (ss,
 | bandwidth of outp - outn | at least 20 MHz | 20.62 MHz | slow_cold | extracted core |
 | bandwidth, stretch | at least 25 MHz | 20.62 MHz (missed) | slow_cold | extracted core |
 | peaking | at most 0.5 dB | 0.452 dB | fast_hot | extracted core |
-| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.273 pA/rtHz (schematic core: 1.235) | tt | extracted core |
+| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.275 pA/rtHz (schematic core: 1.236) | tt | extracted core |
 | supply current | at most 400 uA | 365 uA | tt | extracted core |
 | untrimmed offset, sigma of 30 samples | at most 6 mV | 4.03 mV | tt | extracted core |
 | offset after trim, 10 samples a corner | at most 1 mV | 0.456 mV | ff | extracted core |
@@ -78,8 +78,9 @@ schematic `tia`. Corners are tt, ss and ff at 27 C and 1.8 V, slow_cold (ss,
 | tia alone: supply current | at most 80 uA | 76.0 uA | tt | schematic |
 
 The specification holds the noise on the schematic. CI judges it with the
-core extracted, and the schematic core's figure beside it is from `signoff
-sim signoff/vantia.toml noise --corner tt --schematic`. signoff labels every
+core extracted (`noise_pa`), which reads higher, and the bench prints the
+schematic core's figure beside it (`noise_schematic_pa`) and says which core
+each came from. signoff labels every
 front-end row "met on the schematic", because the post-amplifier, the bias
 tree and the DAC are not drawn yet.
 
@@ -144,15 +145,15 @@ Trim pins take 0 V or vdd, and b4 is the MSB. The bench bias current is
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/` that loads a block with its
-next stage and feeds it through a real source impedance, except `trim` and
-`loop`, which are Tcl scripts that write and run their own decks.
+next stage and feeds it through a real source impedance, except `trim`,
+`loop` and `noise`, which are Tcl scripts that write and run their own decks.
 
 | bench | what it measures |
 |---|---|
 | `tia_ac`, `tia_noise`, `tia_supply` | the tia alone between a 1 pF photodiode and a 0.5 pF load |
 | `core_ac` | the extracted core alone, out_sig - out_ref, each output loaded with 0.5 pF (`signoff/tia_core.toml`) |
 | `ac` | transimpedance at the TIA outputs, bandwidth and peaking at outp - outn, post-amplifier gain, tail Vds |
-| `noise` | input-referred noise current of the front end |
+| `noise` | input-referred noise current of the front end from 1 to 20 MHz, once with the core as signoff netlists it and once with the schematic core (`scripts/noise.tcl`) |
 | `supply` | supply current after settling |
 | `offset` | outp - outn at code 16, dark |
 | `trim` | the trim search (`scripts/trim.tcl`) in one ngspice session |
