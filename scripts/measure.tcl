@@ -161,6 +161,94 @@ proc measure::slice_errors {rows bits t0 ui threshold settle_bits} {
     return $errors
 }
 
+# First and last index of the first longest run of one value
+proc measure::longest_run {bits value} {
+    set best {}
+    set length 0
+    set start 0
+    for {set k 0} {$k <= [llength $bits]} {incr k} {
+        if {$k < [llength $bits] && [lindex $bits $k] == $value} {
+            continue
+        }
+        if {$k - $start > $length} {
+            set length [expr {$k - $start}]
+            set best [list $start [expr {$k - 1}]]
+        }
+        set start [expr {$k + 1}]
+    }
+    return $best
+}
+
+# Latency runs from the 50 % point of the first rising input edge to where
+# outp - outn first gets halfway from its idle level (read as that edge starts)
+# to its settled one-level (read as the longest run of ones ends).
+proc measure::latency {rows bits t0 ui edge least_step} {
+    check_rising $rows "time"
+
+    # find the first rising input edge
+    set first [lsearch -exact $bits 1]
+    if {$first < 0} {
+        error "the pattern has no rising edge"
+    }
+    set start [expr {$t0 + $first * $ui}]
+
+    # read the idle and settled levels
+    set run [longest_run $bits 1]
+    set settled [expr {$t0 + ([lindex $run 1] + 1) * $ui}]
+    set idle [interpolate $rows 1 $start]
+    set one [interpolate $rows 1 $settled]
+    set step [expr {$one - $idle}]
+    if {$step < $least_step} {
+        error [format "outp - outn steps by %.1f mV from idle to one, less than %.1f mV, so it has no edge" \
+            [expr {$step * 1e3}] [expr {$least_step * 1e3}]]
+    }
+
+    # interpolate the halfway crossing
+    set middle [expr {$idle + $step / 2}]
+    set previous [list $start $idle]
+    foreach row $rows {
+        lassign $row time value
+        if {$time <= $start} {
+            continue
+        }
+        if {$value >= $middle} {
+            lassign $previous time0 value0
+            set crossing [expr {$time0 + ($time - $time0) * ($middle - $value0) / ($value - $value0)}]
+            say [format "receive: idle %.1f mV, one %.1f mV, halfway at %.3f ns after the input edge at %.1f ns" \
+                [expr {$idle * 1e3}] [expr {$one * 1e3}] [expr {($crossing - $start) * 1e9}] [expr {$start * 1e9}]]
+            return [expr {$crossing - $start - $edge / 2}]
+        }
+        set previous $row
+    }
+    error "outp - outn never gets halfway to its one-level"
+}
+
+# Lowest sampled one less highest sampled zero, at the UI centres plus a delay
+proc measure::eye_opening {rows bits t0 ui delay settle_bits} {
+    check_rising $rows "time"
+    if {$settle_bits < 0 || $settle_bits >= [llength $bits]} {
+        error "$settle_bits settling bits leave nothing to sample"
+    }
+
+    set lowest_one {}
+    set highest_zero {}
+    for {set k $settle_bits} {$k < [llength $bits]} {incr k} {
+        set value [interpolate $rows 1 [expr {$t0 + ($k + 0.5) * $ui + $delay}]]
+        if {[lindex $bits $k]} {
+            if {$lowest_one eq "" || $value < $lowest_one} {
+                set lowest_one $value
+            }
+        } elseif {$highest_zero eq "" || $value > $highest_zero} {
+            set highest_zero $value
+        }
+    }
+    if {$lowest_one eq "" || $highest_zero eq ""} {
+        error "the sampled bits hold no one or no zero"
+    }
+    say [format "receive: eye sampled %.3f ns after the UI centres" [expr {$delay * 1e9}]]
+    return [expr {$lowest_one - $highest_zero}]
+}
+
 # Loop gain
 
 proc measure::complex_multiply {a b} {

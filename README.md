@@ -75,7 +75,7 @@ schematic `tia`. Corners are tt, ss and ff at 27 C and 1.8 V, slow_cold (ss,
 | tia alone: bandwidth at tt, ss, ff | at least 20 MHz | 25.03 MHz | ff | schematic |
 | tia alone: peaking at tt, ss, ff | at most 0.5 dB | 0.066 dB | ss | schematic |
 | tia alone: input noise | at most 1.2 pA/rtHz | 0.875 pA/rtHz | tt | schematic |
-| tia alone: supply current | at most 80 uA | 76.0 uA | tt | schematic |
+| tia alone: supply current | at most 80 uA | 76.0 uA, the tia's own supply only: the 10.4 uA PMOS reference branch in `bias`, which both TIAs share, is not counted | tt | schematic |
 
 The specification holds the noise on the schematic. CI judges it with the
 core extracted (`noise_pa`), which reads higher, and the bench prints the
@@ -157,7 +157,7 @@ next stage and feeds it through a real source impedance, except `trim`,
 | `supply` | supply current after settling |
 | `offset` | outp - outn at code 16, dark |
 | `trim` | the trim search (`scripts/trim.tcl`) in one ngspice session |
-| `receive` | PRBS7 photocurrent at 25 Mb/s, sliced at the UI centre (`scripts/receive.tcl`) |
+| `receive` | PRBS7 photocurrent at 25 Mb/s, sliced at the UI centre; also the latency from the pattern's first edge and the vertical eye opening at the UI centre and one latency later (`scripts/receive.tcl`) |
 | `loop` | Tian's double injection at the signal inverter's output (`scripts/loop.tcl`) |
 | `startup` | settling after a 1 us supply ramp under 1 uA of light at code 0 (`scripts/settle.tcl`) |
 | `starter_op` | the self-biased starter inverter, kept as the reason for the current bias (`make starter`) |
