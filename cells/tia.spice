@@ -25,7 +25,8 @@ XMP4 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 
 XCC in gp sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 * 0.27 MOhm in the kit's model with CC puts the coupling corner near
 * 500 kHz (tau 0.32 us), short enough for start-up under light. Its noise
-* reaches the input whole in the band, 0.34 pA/rtHz in .noise at tt.
+* reaches the input whole in the band, 0.35 pA/rtHz at 1 MHz and tt
+* (tia_noise prints it as rb_noise_pa).
 * four segments of 67.5 um, as drawn
 XRB1 gp rb1 vss sky130_fd_pr__res_high_po w=0.35 l=67.5
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=67.5
@@ -45,7 +46,7 @@ XRF4 rf3 in vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 * 0.45 MOhm draws about 1.4 uA through RF, which lifts the output 0.14 V
 * above the input so the post-amplifier's tail sinks keep 0.12 V at
 * slow_cold under 1 uA of light. The lift follows the sheet ratio RF/RS and
-* adds 0.18 pA/rtHz in .noise at tt.
+* adds 0.18 pA/rtHz at 1 MHz and tt (rs_noise_pa).
 * eight segments of 60.625 um, as drawn
 XRS1 in rs1 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
 XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
