@@ -43,39 +43,92 @@ With both fixes the last ``signoff run`` (with the core extracted) reads
 ``startup_mismatch``).
 
 Open cases
-  A second review found three cases that the regulator and its timer do not
-  meet, all outside the CI corners. They stand on ``signoff/pending``.
+----------
 
-  * Mismatch moves the level where the regulator lands by about 3 mV
-    (sigma). The error stays on nbias until the timer fires, which takes
-    2.9 to 7.4 us over the corners and crossings, and then decays on the
-    nbias diode's own time constant of about 3 us. At ff with high passives
-    and 85 C, 5 of 30 samples took over 5 us in the review's run (worst
-    6.22 us), and ``make crossings`` finds 3 of 10.
-  * A power-down of 10 us to 1 ms at -40 C leaves 0.5 to 0.8 V on the
-    timer's capacitor, held by XMST's drain junction, so the timer fires
-    within 0.4 us of the next power-up and the front end takes up to
-    7.54 us.
-  * A bias current that arrives 50 us after the supply lets the timer run
-    on the source's 10 MOhm leakage, and the front end takes 9.05 us at
-    slow_cold.
+Three start-up cases still miss the 5 us limit, and they share one cause.
+The DAC reference feeds about 74 nA into nbias, which carries about 6 pF of
+unit gates, so nbias cannot land in time on its own feed. The regulator
+lands it, and a one-shot timer then turns the regulator off for good. The
+timer is a patch over that cause. Whenever it fires before nbias has
+landed, or is still charged when a new start begins, the front end falls
+back to the 74 nA feed. The three cases stand on ``signoff/pending``.
 
-Attempts that failed
-  A buffered diode, in which the diode's drain drives an NMOS follower onto
-  nbias with a MIM from the drain to vdd, lands nbias exactly and starts in
-  3.2 us after a brown-out at slow_cold. It fails fast supply ramps. With a
-  ramp of 300 ns or less, the follower drives nbias past its final level,
-  the diode pulls its drain to ground, and the drain then recovers only on
-  the 74 nA feed, so the front end took 7.8 to 12.3 us at every corner. A
-  PMOS limit on the follower's current did not stop the collapse (5.4 to
-  7.3 us at tt, ff and fast_hot with a 1 us ramp). In weak inversion the
-  follower's bias cannot both keep the loop stable and let the drain
-  recover before nbias falls, so this form was dropped.
+Mismatch at a crossing
+  Mismatch moves the level where the regulator lands by a few millivolts.
+  The error stays on nbias until the timer fires and then decays through
+  the nbias diode. ``make crossings`` finds 3 of 10 samples over 5 us at ff
+  with high passives and 85 C, the worst at 6.23 us
+  (``sweeps/crossings.txt``).
 
-  A regulator whose load stack and detectors had four times the area, to
-  cut the landing error, lost the 2:1 ratio between load and feed and took
-  7.2 to 9.0 us.
+Brown-out
+  The ``startup_brownout`` bench starts from the operating point at full
+  supply, which is where a normal power-up ends, with the timer's capacitor
+  charged. The supply falls to 0 V in 1 us, stays there for 10 us and ramps
+  back in 1 us, and the bias current falls and returns with it. The
+  settling time is counted from the end of the return ramp. As the supply
+  falls, the drain junction of XMST discharges the capacitor only down to
+  a few hundred millivolts, so the timer fires early after the supply
+  returns, before nbias has landed. The bench prints the capacitor's
+  voltage at the start of the return ramp as ``timer_v``.
 
-  These runs used scratch copies of the ``startup`` deck with other supply
-  and bias waveforms, measured with the same ``measure::settle_time``, and
-  are not kept.
+Late bias current
+  The ``startup_late_bias`` bench ramps the supply in 1 us and starts the
+  1 us ramp of the bias current 50 us later. Until then the bias source's
+  10 MOhm leakage alone feeds the bias tree, and the timer runs on it. The
+  settling time is counted from the end of the bias ramp, and ``timer_v``
+  is read as the bias ramp starts.
+
+Both benches keep the code, the photocurrent and the source impedances of
+the ``startup`` bench, and ``scripts/settle.tcl`` measures them with the
+same 1 mV band, taking the file stem and the end of the event from the
+bench's post line. The 10 us dip and the 50 us delay are the slowest cases
+that the second review found. Each is a row of its own
+(``startup_brownout`` and ``startup_late_bias``, at most 5 us at every
+corner).
+
+The table gives one run of each bench at each corner, with
+``signoff sim signoff/vantia.toml BENCH --corner CORNER`` (core extracted,
+bias tree, DAC and post-amplifier as schematics).
+
+=========  ==================  =================  ==================  =================
+corner     brown-out timer_v   brown-out settle   late bias timer_v   late bias settle
+=========  ==================  =================  ==================  =================
+tt         0.482 V             4.02 us            0.120 V             1.32 us
+ss         0.482 V             3.39 us            0.174 V             1.21 us
+ff         0.481 V             4.80 us            0.087 V             1.48 us
+slow_cold  0.639 V             7.63 us            0.632 V             9.07 us
+fast_hot   0.317 V             1.20 us            0.084 V             0.97 us
+=========  ==================  =================  ==================  =================
+
+Both rows miss at slow_cold only. There the capacitor holds 0.64 V as the
+supply returns, and it has charged to 0.63 V on the leakage before the
+bias current arrives, against at most 0.48 V at the other corners. Note
+that the brown-out also leaves ff within 0.2 us of the limit.
+
+You can run one bench at one corner, for example
+``signoff sim signoff/vantia.toml startup_late_bias --corner slow_cold``.
+ngspice takes about 5 s for the brown-out (33 us simulated) and 10 s for
+the late bias (71 us simulated) at one corner.
+
+Rejected forms
+--------------
+
+A buffered diode, in which the diode's drain drives an NMOS follower onto
+nbias with a MIM from the drain to vdd, lands nbias exactly and rides out
+a brown-out, but fails fast supply ramps. The follower drives nbias past
+its final level, the diode pulls its drain to ground, and the drain then
+recovers only on the 74 nA feed. A PMOS limit on the follower's current
+did not stop this. In weak inversion the follower's bias cannot both keep
+the loop stable and let the drain recover before nbias falls.
+
+A regulator whose load stack and detectors had four times the area, to
+cut the landing error, lost the 2:1 ratio between load and feed and
+settled more slowly than the present one.
+
+Both forms were tried on scratch copies of the ``startup`` deck that are
+not kept, so no figures are given for them here. Both keep the 74 nA feed
+and the 6 pF of gates, and only change the helper around them.
+
+The start-up will be redesigned at that cause after the specification
+stands. Until then the cells stay as they are and the three cases stay
+open.

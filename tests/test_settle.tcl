@@ -25,12 +25,53 @@ proc startup {final step tau} {
     return $rows
 }
 
+# Settled, a dip to zero from 1 to 2 us, then the startup ramp ending at event_end
+proc dip {final step tau event_end} {
+    set ramp_start [expr {$event_end - 1e-6}]
+    set rows [list [list 0.0 $final 0.9 0.85] [list 1e-6 $final 0.9 0.85] {2e-6 0.0 0.0 0.0}]
+    foreach row [startup $final $step $tau] {
+        lset row 0 [expr {[lindex $row 0] + $ramp_start}]
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Write both files into a fresh folder
-proc startup_files {name rows point} {
+proc startup_files {name rows point {stem startup}} {
     set dir [folder $name]
-    write_table [file join $dir startup.txt] $::startup_names $rows
-    write_table [file join $dir startup_op.txt] $::op_names [list $point]
+    write_table [file join $dir $stem.txt] $::startup_names $rows
+    write_table [file join $dir ${stem}_op.txt] $::op_names [list $point]
     return $dir
+}
+
+# Run settle.tcl with arguments, returning exit code, stdout and stderr
+proc settle_post {dir arguments} {
+    global env scratch
+    set env(SIGNOFF_DIR) $dir
+    set errors [file join $scratch stderr.txt]
+    set code 0
+    if {[catch {exec tclsh $::settle_script {*}$arguments 2> $errors} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "cannot run settle.tcl: $output"
+        }
+        set code [lindex $status 2]
+    }
+    unset env(SIGNOFF_DIR)
+    set handle [open $errors r]
+    set message [string trim [read $handle]]
+    close $handle
+    return [list $code $output $message]
+}
+
+proc expect_settle_failure {dir arguments pattern} {
+    lassign [settle_post $dir $arguments] code output message
+    if {$code == 0} {
+        error "settle.tcl $arguments passed on $dir and printed '$output'"
+    }
+    if {![string match $pattern $message]} {
+        error "message '$message' does not match '$pattern'"
+    }
 }
 
 case "settle: exponential from above" {
@@ -115,4 +156,73 @@ foreach file {startup startup_op} {
             expect_failure $::settle_script $dir "settle: *FILE.txt*PATTERN"
         }]
     }
+}
+
+# Post script on another bench's files
+
+case "settle.tcl: ngspice supply dip into an RC lag, from the return" {
+    set dir [simulate_case dip_rc.cir dip_rc]
+    lassign [settle_post $dir {dip 13e-6}] code output message
+    expect_equal $code 0
+    regexp {^settle_us = (\S+)$} $output -> settle
+    expect_near $settle [expr {0.3 * log(0.9 * 0.3 * (1 - exp(-1 / 0.3)) / 1e-3)}] 0.002
+}
+
+case "settle.tcl: written dip, from the return" {
+    set dir [startup_files settle_dip [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+    lassign [settle_post $dir {dip 13e-6}] code output message
+    expect_equal $code 0
+    regexp {^settle_us = (\S+)$} $output -> settle
+    expect_near $settle [expr {0.3 * log(50)}] 0.001
+}
+
+case "settle.tcl: written dip, twice as slow" {
+    set dir [startup_files settle_dip_slow [dip 0.2 -0.05 0.6e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+    lassign [settle_post $dir {dip 13e-6}] code output message
+    expect_equal $code 0
+    regexp {^settle_us = (\S+)$} $output -> settle
+    expect_near $settle [expr {0.6 * log(50)}] 0.001
+}
+
+case "settle.tcl: the event's end sets the reference" {
+    set dir [startup_files settle_dip_early [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+    lassign [settle_post $dir {dip 12e-6}] code output message
+    expect_equal $code 0
+    regexp {^settle_us = (\S+)$} $output -> settle
+    expect_near $settle [expr {1 + 0.3 * log(50)}] 0.001
+}
+
+case "settle.tcl: named files, not the startup files" {
+    set dir [startup_files settle_named [startup 0.2 0.05 0.3e-6] {1.8 0.2 0.9 0.85}]
+    expect_settle_failure $dir {dip 13e-6} "settle: *dip.txt is missing"
+}
+
+foreach file {dip dip_op} {
+    case "settle.tcl: missing $file.txt fails" [string map [list FILE $file] {
+        set dir [startup_files settle_dip_missing [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+        file delete [file join $dir FILE.txt]
+        expect_settle_failure $dir {dip 13e-6} "settle: *FILE.txt is missing"
+    }]
+}
+
+foreach file {dip dip_op} source {startup startup_op} {
+    case "settle.tcl: garbled $file.txt fails" [string map [list FILE $file SOURCE $source] {
+        set dir [startup_files settle_dip_garbled [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+        file copy -force [file join $cases garbled SOURCE.txt] [file join $dir FILE.txt]
+        expect_settle_failure $dir {dip 13e-6} "settle: *FILE.txt*is not a number"
+    }]
+}
+
+case "settle.tcl: waveform ending before the event's end fails" {
+    set dir [startup_files settle_dip_late [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+    expect_settle_failure $dir {dip 40e-6} "settle: waveform ends before the ramp does"
+}
+
+foreach arguments {dip {dip 13e-6 1} {dip 13us} {dip 0} {dip -13e-6} {../dip 13e-6} {"" 13e-6}} \
+        pattern {"expected no arguments*" "expected no arguments*" "*is not a time in seconds" \
+        "*is not a time in seconds" "*is not a time in seconds" "*is not a file stem" "*is not a file stem"} {
+    case "settle.tcl: arguments '$arguments' fail" [string map [list ARGUMENTS [list $arguments] PATTERN $pattern] {
+        set dir [startup_files settle_arguments [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
+        expect_settle_failure $dir ARGUMENTS "settle: PATTERN"
+    }]
 }
