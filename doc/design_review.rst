@@ -240,25 +240,30 @@ to 0.45 MOhm. A further fresh review simulated the following cases.
      - Severity
      - Fix
      - Covered by
-   * - The regulator lands nbias off target under mismatch (about 3 mV
-       sigma), and the timer fires 2.9 to 7.4 us after power-up. At ff with
-       high passives and 85 C, 5 of 30 samples settle after 5 us (6.22 us
-       worst). At ff, sample 8 reads 4.81 us.
+   * - The regulator lands nbias off target under mismatch by a few
+       millivolts, and the timer fires late. At ff with high passives and
+       85 C, 3 of 10 samples settle after 5 us, the worst at 6.23 us
+       (``make crossings``).
      - Blocks start-up at a crossing; costs margin at ff.
      - Two forms were tried and failed (see the note on start-up). Listed.
      - Row ``startup_mismatch`` (10 samples at every corner);
        ``startup_crossing_mismatch`` on ``signoff/pending``.
-   * - A power-down of 10 us to 1 ms at -40 C leaves the timer charged, and
-       the front end takes up to 7.54 us after the supply returns.
-     - Misses start-up after a brown-out; no bench covers it.
-     - A buffered diode fixed it (3.2 us) but failed fast supply ramps.
-       Listed.
-     - ``startup_brownout`` on ``signoff/pending``.
-   * - A bias current 50 us late lets the timer run on leakage: 9.05 us at
-       slow_cold.
-     - Low; the bench starts the bias with the supply.
-     - Listed.
-     - ``startup_late_bias`` on ``signoff/pending``.
+   * - A power-down leaves the timer charged, so it fires early after the
+       supply returns and cuts the regulator short.
+     - Misses start-up after a brown-out.
+     - A buffered diode fixed it but failed fast supply ramps. Listed until
+       the start-up is redesigned at its cause.
+     - Bench ``startup_brownout`` and its row at every corner: 7.63 us at
+       slow_cold, met elsewhere (``signoff sim signoff/vantia.toml
+       startup_brownout``); ``vantia:spec:startup_brownout`` on
+       ``signoff/pending``.
+   * - A bias current 50 us late lets the timer run on the bias source's
+       leakage.
+     - Misses start-up when the bias arrives late.
+     - Listed until the start-up is redesigned at its cause.
+     - Bench ``startup_late_bias`` and its row at every corner: 9.07 us at
+       slow_cold, met elsewhere; ``vantia:spec:startup_late_bias`` on
+       ``signoff/pending``.
 
 The same review found sound: supply ramps of 10 ns and 100 us, a bias
 current 2 or 5 us late, the trim residual and reach over 30 samples at every

@@ -160,6 +160,8 @@ next stage and feeds it through a real source impedance, except `trim`,
 | `receive` | PRBS7 photocurrent at 25 Mb/s, sliced at the UI centre; also the latency from the pattern's first edge and the vertical eye opening at the UI centre and one latency later (`scripts/receive.tcl`) |
 | `loop` | Tian's double injection at the signal inverter's output (`scripts/loop.tcl`) |
 | `startup` | settling after a 1 us supply ramp under 1 uA of light at code 0 (`scripts/settle.tcl`) |
+| `startup_brownout` | settling after the supply returns from a 10 us dip to 0 V, from the operating point, code 0, 1 uA of light |
+| `startup_late_bias` | settling after a bias current that arrives 50 us after the supply, code 0, 1 uA of light |
 | `starter_op` | the self-biased starter inverter, kept as the reason for the current bias (`make starter`) |
 
 The trim search sets codes with `alter` on the trim-pin sources and `op`,
