@@ -4,8 +4,8 @@ core_ac: drawn core alone, transimpedance of out_sig - out_ref
 * supply
 Vdd vdd 0 {vdd}
 
-* pbias from the bias tree's PMOS reference, a 5/0.3 diode at the 10 uA
-* bench current, so the core runs at the front end's current
+* pbias from a plain 5/0.3 diode at the 10 uA bench current, which lands
+* within 2.1 mV of the bias tree's buffered reference at every corner
 XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Ibias pbias 0 dc 10u
 Rbias pbias 0 10Meg

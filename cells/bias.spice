@@ -11,14 +11,29 @@ XMTP tailp ibias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 ad=116 as=116 pd=800.
 XMTN tailn ibias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 ad=116 as=116 pd=800.58 ps=800.58
 
 * PMOS reference for both tias, 10 uA, 1:8 to each tia PMOS
-XMNP pbias ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* A 20 uA photocurrent edge drives about 4 uA through the signal tia's RB
+* into pbias for a microsecond, and a plain diode (about 5 kOhm) passed it
+* on to the dummy's PMOS gate. XMPF closes a loop around XMPD that holds
+* pbias near 0.2 kOhm up to 0.5 MHz. A MIM alone would need about 1 nF,
+* which the diode's 10 uA could not pull down within the start-up time.
+* XMPD runs at about 0.3 V of Vsd under XMPF's gate, so it is 7/0.3 where
+* the plain diode was 5/0.3, which keeps pbias within 2.1 mV of the diode's.
+XMNP pdrain ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMPD pdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* pbias follower
+* 10 uA sink, over twice the largest RB current
+XMPF vdd pdrain pbias vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNF pbias ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1 pF puts the loop's dominant pole at pdrain, crossover near 20 MHz and
+* below the pole at pbias
+XCPB pdrain vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * DAC reference, about 74 nA into 16 units, an LSB of 4.6 nA at tt
 * eighteen 0.5/0.35 PMOS in series act as one long device but keep the
-* short-channel terms of the 5/0.3 diode, so the LSB stays within 10 % of
+* short-channel terms of XMPD, so the LSB stays within 10 % of
 * typical over the corners (4.2 to 5.1 nA), where a single long PMOS moves 2:1.
-* Resize them with the diode.
+* Resize them with XMPD.
 XMPN1 sn1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPN2 sn2 pbias sn1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPN3 sn3 pbias sn2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -73,8 +88,8 @@ XMSQ det det nbias vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1
 XMSH vdd det nbias vss sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * timer
-* 10 to 37 nA into 125 fF turns the regulator off 2.9 to 7.4 us after
-* power-up over the corners and crossings
+* tens of nA into 125 fF turn the regulator off a few microseconds after
+* power-up, once nbias has landed (startup_brownout prints the timer's level)
 XMST tmr pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCST tmr vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 * holds det at vss, and with it XMSQ and XMSH off, in normal operation

@@ -13,7 +13,7 @@ XMN5 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 
 XMN6 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XMN7 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XMN8 out in vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 ad=1.45 as=1.45 pd=10.29 ps=10.29
-* gate AC-coupled to in, DC at pbias from the 5/0.3 reference diode (8:1 by width)
+* gate AC-coupled to in, DC at pbias from the bias tree's 10 uA reference
 * adds 0.9 mS in the band
 XMP1 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XMP2 out gp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.3 ad=1.45 as=1.45 pd=10.29 ps=10.29

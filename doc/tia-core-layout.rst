@@ -115,6 +115,7 @@ Bias tree in the core's bench
   which have no layout. A configuration of kind analog holds every block
   of a bench to its layout, so the row failed as not laid out.
 
-  Fix: the bench takes pbias from a 5/0.3 PMOS diode at the 10 uA bench
-  current, which is the tree's own reference for both TIAs, and leaves
+  Fix: the bench takes pbias from a plain 5/0.3 PMOS diode at the 10 uA
+  bench current, which lands within 2.1 mV of the tree's buffered
+  reference for both TIAs at every corner, and leaves
   both inputs without a pedestal or trim current.

@@ -1,0 +1,52 @@
+kick: front end, dummy output and pbias under a 20 uA photocurrent pulse
+.include cells/vantia.spice
+.include benches/frontend.spice
+
+* code 16
+.param b0=0 b1=0 b2=0 b3=0 b4=1
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias vdd ibias dc 10u
+Rbias vdd ibias 10Meg
+
+* photocurrent pulse, 20 uA from 2 to 12 us with 1 ns edges
+Iph 0 in dc 0 pulse(0 20u 2u 1n 1n 10u 100u)
+
+.control
+save x1.ref_out x1.pbias outp outn
+tran 5n 30u 0 5n
+
+* take the levels just before the pulse
+meas tran ref_before find v(x1.ref_out) at=2u
+meas tran pbias_before find v(x1.pbias) at=2u
+let ref_shift = abs(v(x1.ref_out)-ref_before)
+let pbias_shift = abs(v(x1.pbias)-pbias_before)
+
+* find the largest excursions over the pulse and after it
+meas tran ref_peak max ref_shift from=2u to=30u
+meas tran pbias_peak max pbias_shift from=2u to=30u
+
+* skip 0.3 us (one RB CC) after each edge, where the post-amplifier's
+* gate charge and the core's coupling dominate
+meas tran ref_rise_wander max ref_shift from=2.3u to=12u
+meas tran ref_fall_wander max ref_shift from=12.3u to=30u
+
+* read outp - outn as the signal tia recovers from the falling edge
+let vdiff = v(outp)-v(outn)
+meas tran dark find vdiff at=2u
+meas tran recover_200n find vdiff at=12.2u
+meas tran recover_1u find vdiff at=13u
+
+let ref_kick_mv = ref_peak*1000
+let ref_wander_mv = max(ref_rise_wander, ref_fall_wander)*1000
+let pbias_kick_mv = pbias_peak*1000
+echo "ref_kick_mv = $&ref_kick_mv"
+echo "ref_wander_mv = $&ref_wander_mv"
+echo "pbias_kick_mv = $&pbias_kick_mv"
+let recovery_200n_mv = (recover_200n-dark)*1000
+let recovery_1u_mv = (recover_1u-dark)*1000
+echo "recovery_200n_mv = $&recovery_200n_mv"
+echo "recovery_1u_mv = $&recovery_1u_mv"
+.endc
+.end

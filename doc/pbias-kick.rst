@@ -1,0 +1,203 @@
+Photocurrent kick through pbias
+===============================
+
+Each TIA's PMOS gate is coupled to its input through CC (1.2 pF) and held at
+``pbias`` through RB (about 0.27 MOhm). The bias block makes ``pbias`` for
+both TIAs, and the drawn core takes it through one port, so anything that
+moves ``pbias`` also moves the dummy's PMOS current and with it ``ref_out``.
+
+Testbench
+---------
+
+The ``kick`` bench runs the front end at code 16 and drives a photocurrent
+pulse of 20 uA, twenty times the receive level, from 2 to 12 us with 1 ns
+edges. Each figure is the largest distance from the value at 2 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - ``ref_kick_mv``
+     - ``ref_out`` from 2 to 30 us
+   * - ``ref_wander_mv``
+     - ``ref_out`` from 0.3 us after each edge, the part that ``pbias``
+       carries (row ``pbias_kick``, at most 2 mV)
+   * - ``pbias_kick_mv``
+     - ``pbias`` from 2 to 30 us
+
+You run it at one corner with
+``signoff sim signoff/vantia.toml kick --corner tt``. The limit of 2 mV at
+``ref_out`` gives at most 4.4 mV at the output with a post-amplifier gain of
+2.2, which is under 5 % of the 100 mV slicing level.
+
+Cause
+-----
+
+At the rising edge the signal TIA saturates and its input climbs by about a
+volt. CC carries the step to the signal PMOS gate, which then settles back
+to ``pbias`` through RB with a time constant of 0.32 us, so a few
+microamperes flow into ``pbias`` and decay over a microsecond. The falling
+edge drives the same charge the other way. The plain 5/0.3 diode presented
+a few kilohms, so ``pbias`` moved by 21 to 23 mV, and the dummy's PMOS gate
+followed through its own RB. ``ref_out`` moved by 8.1 to 8.9 mV after the
+edges had passed.
+
+A MIM from ``pbias`` to vdd does not help at a size that can be built. The
+dummy's gate follows every excursion of ``pbias`` that is slower than
+RB CC, and a MIM only stretches the excursion. A first-order model of the
+injected charge and the two RB CC filters needs a MIM of the order of a
+nanofarad to bring the dummy's gate under a millivolt, and the diode's
+10 uA would need about 100 us to pull 1 nF down by 1 V at power-up, against
+5 us for start-up.
+
+Fix
+---
+
+The diode XMPD is now the input of a loop. XMNP sinks the 10 uA reference
+from the drain of XMPD, and the NMOS follower XMPF drives ``pbias`` from
+that drain, so the loop holds the current of XMPD at the reference and
+lowers the impedance of ``pbias`` by its gain. The devices are sized as
+follows:
+
+* XMNF sinks 10 uA under the follower, over twice the largest RB current,
+  so the follower never turns off.
+* A 1 pF MIM from the drain of XMPD to vdd sets the loop's dominant pole.
+  Because it is tied to vdd, ``pbias`` follows the supply as it did with the
+  diode.
+* XMPD now runs at about 0.3 V of Vsd instead of 1 V, so it is 7/0.3
+  instead of 5/0.3. This keeps ``pbias`` within 2.1 mV of the plain diode's
+  at every corner, and the TIA PMOS, the DAC feed, the regulator's load and
+  the timer, which all take their gates from ``pbias``, keep their currents.
+
+The follower's 10 uA is the only current added.
+
+Results
+-------
+
+The core is extracted and the other blocks are schematic in every run.
+Each "before" figure is from the plain 5/0.3 diode, and each "after" figure
+is from the loop.
+
+.. list-table:: ``signoff sim signoff/vantia.toml kick --corner C``
+   :header-rows: 1
+
+   * - Corner
+     - ``ref_wander_mv`` before
+     - after
+     - ``ref_kick_mv`` before
+     - after
+     - ``pbias_kick_mv`` before
+     - after
+     - ``pbias`` before (V)
+     - after (V)
+   * - tt
+     - 8.73
+     - 0.67
+     - 26.21
+     - 24.56
+     - 22.08
+     - 9.61
+     - 0.7683
+     - 0.7692
+   * - ss
+     - 8.81
+     - 0.62
+     - 26.35
+     - 24.61
+     - 23.41
+     - 10.46
+     - 0.7441
+     - 0.7458
+   * - ff
+     - 8.65
+     - 0.72
+     - 26.02
+     - 24.48
+     - 21.16
+     - 8.99
+     - 0.7930
+     - 0.7931
+   * - slow_cold
+     - 8.93
+     - 1.01
+     - 27.72
+     - 26.03
+     - 21.70
+     - 10.09
+     - 0.5409
+     - 0.5410
+   * - fast_hot
+     - 8.08
+     - 0.60
+     - 24.84
+     - 24.64
+     - 21.32
+     - 8.62
+     - 0.9842
+     - 0.9821
+
+.. list-table:: Other rows, ``signoff sim signoff/vantia.toml BENCH --corner C``
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Before
+     - After
+   * - ``ac``, slow_cold
+     - bandwidth, peaking
+     - 20.62 MHz, 0.058 dB
+     - 20.61 MHz, 0.059 dB
+   * - ``ac``, fast_hot
+     - bandwidth, peaking
+     - 26.43 MHz, 0.452 dB
+     - 26.54 MHz, 0.427 dB
+   * - ``noise``, tt
+     - noise_pa
+     - 1.273 pA/rtHz
+     - 1.275 pA/rtHz
+   * - ``startup``, slow_cold
+     - settle_us
+     - 3.26 us
+     - 3.30 us
+   * - ``startup``, tt
+     - settle_us
+     - 2.46 us
+     - 2.49 us
+   * - ``supply``, tt
+     - current_ua
+     - 364.8 uA
+     - 374.5 uA
+   * - ``loop``, fast_hot
+     - phase_margin_deg
+     - 67.9 deg
+     - 68.4 deg
+
+The "after" start-up runs used ``--samples 0``. The "before" runs also
+drew the 10 mismatch samples of row ``startup_mismatch`` (at most 3.89 us
+at slow_cold and 4.09 us at tt), which were not run again. The benches
+``trim``, ``offset``, ``receive``, ``tia_ac``, ``tia_noise``, ``tia_supply``
+and ``core_ac`` were not run after the change.
+
+Open cases
+----------
+
+Fast kick
+  ``ref_kick_mv`` stays at 24 to 26 mV, because in the first 0.1 us after
+  each edge ``ref_out`` is moved by paths other than ``pbias``: the
+  extracted couplings between the two halves of the core (7.3 fF from
+  ``in_sig`` to ``in_ref`` and 5.7 fF from ``gp_sig`` to ``gp_ref`` in
+  ``signoff extract signoff/vantia.toml tia_core``) and the post-amplifier,
+  whose signal input swings by about a volt while its split tails are tied
+  through the degeneration. No row holds this part. It lasts about two unit
+  intervals at 25 Mb/s, while the signal is twenty times the receive level.
+
+Signal TIA recovery
+  After the falling edge, ``outp - outn`` reads -146 mV at 0.2 us and
+  -53 mV at 1 us against its dark level (``recovery_200n_mv`` and
+  ``recovery_1u_mv`` of ``kick`` at tt). The signal PMOS gate recovers
+  through its own CC and RB, which ``pbias`` does not carry, so a 1 uA bit
+  within about a microsecond of a 20 uA pulse can be read as a zero. The
+  specification sets no overload, and the case is an open finding in the
+  design review, taken up with the DC offset-cancellation loop.
