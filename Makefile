@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/vantia.toml
 
-.PHONY: all frontend test unit core layout plot signoff crossings starter clean
+.PHONY: all frontend test unit core layout plot signoff crossings attempts starter clean
 
 all: frontend
 
@@ -42,6 +42,10 @@ signoff: layout
 # Run each block's shortest bench at the crossings outside CI
 crossings: layout
 	tclsh scripts/crossings.tcl
+
+# Run the recorded attempts at the crossing misses, each patch on a copy of the tree
+attempts: layout
+	tclsh scripts/attempts.tcl
 
 # Show the self-biased starter inverter at typical and slow_cold
 starter:

@@ -2,10 +2,10 @@
 .subckt postamp inp inn outp outn tailp tailn vdd vss
 
 * loads
-* 2.4 kOhm, -3 dB near 82 MHz at slow_cold with 0.5 pF
+* 2.9 kOhm, -3 dB near 69 MHz at slow_cold with 0.5 pF
 * 8 um wide holds the load mismatch to about 0.3 mV at the output
-XRLP vdd outp vss sky130_fd_pr__res_high_po w=8 l=58.6
-XRLN vdd outn vss sky130_fd_pr__res_high_po w=8 l=58.6
+XRLP vdd outp vss sky130_fd_pr__res_high_po w=8 l=70
+XRLN vdd outn vss sky130_fd_pr__res_high_po w=8 l=70
 
 * input pair, inp drives outn
 * a fifteenth of the tia NMOS current per square, so the tails keep 0.19 V
@@ -15,13 +15,13 @@ XMINP outn inp tailp vss sky130_fd_pr__nfet_01v8 W=400 L=0.15 ad=116 as=116 pd=8
 XMINN outp inn tailn vss sky130_fd_pr__nfet_01v8 W=400 L=0.15 ad=116 as=116 pd=800.58 ps=800.58
 
 * degeneration between the split tails
-* 1.25 kOhm, as wide as the loads so the gain follows their ratio
-XRDEG tailp tailn vss sky130_fd_pr__res_high_po w=8 l=29.6
+* 1.57 kOhm, as wide as the loads so the gain follows their ratio. The
+* pair's 1/gm follows kT/q near weak inversion, so the larger share of
+* degeneration holds the gain at 1.83 at ss, low passives and 85 C.
+XRDEG tailp tailn vss sky130_fd_pr__res_high_po w=8 l=37.3
 
-* input loads
-* the pair shows 0.38 pF with its Miller share, the mim brings each input to 0.50 pF
-XCINP inp vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-XCINN inn vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* The inputs carry only the pair's own 0.38 pF with its Miller share. A
+* lighter load raises the TIA's output pole, and CF is tuned against it.
 
 * estimated wire loads
 CWOP outp vss 8f

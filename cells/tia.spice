@@ -58,11 +58,11 @@ XRS7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=60.625
 XRS8 rs7 vss vss sky130_fd_pr__res_high_po w=0.35 l=60.625
 
 * feedback capacitor, two equal units
-* 43 fF in all, the zero that removes the two-pole peaking
+* 40 fF in all, the zero that removes the two-pole peaking
 * RF's body capacitance grows with its width and acts against CF, so the
 * two are sized together at fast_hot and slow_cold, on the extracted core.
-XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
-XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
+XCF1 in out sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02
+XCF2 in out sky130_fd_pr__cap_mim_m3_1 w=3.02 l=3.02
 
 * estimated wire loads
 CWIN in vss 8f

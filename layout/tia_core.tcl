@@ -6,7 +6,7 @@ set nmos_l 0.6
 set pmos_w 10
 set pmos_l 0.3
 set cc_size 24.5
-set cf_size 3.12
+set cf_size 3.02
 set rf_w 1.41
 set rf_length 110.6
 set rs_w 0.35

@@ -21,7 +21,7 @@ offset.
     pedestal      ^ pbias     |        Cpd 1 pF MIM    ^ pbias    |
                               |        trimdac b4..b0             |
                               +-------> postamp <-----------------+
-  ibias -> bias: pbias, tails,          gain 2, 0.5 pF at each input
+  ibias -> bias: pbias, tails,          gain 2, 0.38 pF at each input
           pedestal, nbias            outp  outn  (0.5 pF load each)
 ```
 
@@ -135,7 +135,7 @@ signoff sim signoff/vantia.toml ac --corner tt
 | `vantia` | in outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd vss | top level, connections only, and the dummy's 1 pF MIM |
 | `tia_core` | in_sig out_sig in_ref out_ref pbias vdd vss | both TIAs as one drawn common-centroid cell, its netlist written from `tia` |
 | `tia` | in out pbias vdd vss | inverter with AC-coupled PMOS gate, RF, CF, level-shift resistor; the reference check's cell |
-| `postamp` | inp inn outp outn tailp tailn vdd vss | degenerated NMOS pair, res_high_po loads, 0.5 pF inputs |
+| `postamp` | inp inn outp outn tailp tailn vdd vss | degenerated NMOS pair, res_high_po loads, 0.38 pF inputs |
 | `bias` | ibias pbias tailp tailn ped nbias vdd vss | mirror tree, PMOS reference for pbias, DAC reference, 16-unit pedestal |
 | `trimdac` | out b0 b1 b2 b3 b4 nbias vdd vss | 31 unit sinks in binary groups, switched by the trim pins |
 
