@@ -27,10 +27,11 @@ let pbias_shift = abs(v(x1.pbias)-pbias_before)
 meas tran ref_peak max ref_shift from=2u to=30u
 meas tran pbias_peak max pbias_shift from=2u to=30u
 
-* skip 0.3 us (one RB CC) after each edge, where the post-amplifier's
-* gate charge and the core's coupling dominate
-meas tran ref_rise_wander max ref_shift from=2.3u to=12u
-meas tran ref_fall_wander max ref_shift from=12.3u to=30u
+* skip 1 us after each edge, where the core's coupling and the
+* post-amplifier's fast kick are still decaying, to read the part that
+* pbias carries
+meas tran ref_rise_wander max ref_shift from=3u to=12u
+meas tran ref_fall_wander max ref_shift from=13u to=30u
 
 * read outp - outn as the signal tia recovers from the falling edge
 let vdiff = v(outp)-v(outn)

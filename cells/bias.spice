@@ -14,10 +14,12 @@ XMTN tailn ibias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 ad=116 as=116 pd=800.
 * A 20 uA photocurrent edge drives about 4 uA through the signal tia's RB
 * into pbias for a microsecond, and a plain diode (about 5 kOhm) passed it
 * on to the dummy's PMOS gate. XMPF closes a loop around XMPD that holds
-* pbias near 0.2 kOhm up to 0.5 MHz. A MIM alone would need about 1 nF,
-* which the diode's 10 uA could not pull down within the start-up time.
-* XMPD runs at about 0.3 V of Vsd under XMPF's gate, so it is 7/0.3 where
-* the plain diode was 5/0.3, which keeps pbias within 2.1 mV of the diode's.
+* pbias under 0.5 kOhm up to 0.5 MHz at every corner. A MIM alone would need
+* about 1 nF, which the diode's 10 uA could not pull down within the
+* start-up time. XMPD runs at 0.17 to 0.39 V of Vsd under XMPF's gate, so it
+* is 7/0.3 where the plain diode was 5/0.3, which keeps pbias within 2.1 mV
+* of the diode's. Note that at fast_hot it keeps only 26 mV over its vdsat,
+* and the loop's gain falls to about 8 there.
 XMNP pdrain ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPD pdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 W=7 L=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
@@ -31,8 +33,8 @@ XCPB pdrain vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * DAC reference, about 74 nA into 16 units, an LSB of 4.6 nA at tt
 * eighteen 0.5/0.35 PMOS in series act as one long device but keep the
-* short-channel terms of XMPD, so the LSB stays within 10 % of
-* typical over the corners (4.2 to 5.1 nA), where a single long PMOS moves 2:1.
+* short-channel terms of XMPD, so the LSB stays within 13 % of
+* typical over the corners (4.2 to 5.2 nA), where a single long PMOS moves 2:1.
 * Resize them with XMPD.
 XMPN1 sn1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPN2 sn2 pbias sn1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -89,8 +91,11 @@ XMSH vdd det nbias vss sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.
 
 * timer
 * tens of nA into 125 fF turn the regulator off a few microseconds after
-* power-up, once nbias has landed (startup_brownout prints the timer's level)
-XMST tmr pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* power-up, once nbias has landed (startup_brownout prints the timer's level).
+* L = 16 fires it early enough at ff that the regulator's landing error
+* under mismatch decays within the start-up time, and late enough at
+* slow_cold that nbias has landed.
+XMST tmr pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCST tmr vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 * holds det at vss, and with it XMSQ and XMSH off, in normal operation
 XMSK det tmr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

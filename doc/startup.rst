@@ -86,24 +86,35 @@ that the second review found. Each is a row of its own
 (``startup_brownout`` and ``startup_late_bias``, at most 5 us at every
 corner).
 
-The table gives one run of each bench at each corner, with
-``signoff sim signoff/vantia.toml BENCH --corner CORNER`` (core extracted,
-bias tree, DAC and post-amplifier as schematics).
+The table gives each bench at each corner from the last ``signoff run
+signoff/vantia.toml`` (core extracted, bias tree, DAC and post-amplifier
+as schematics).
 
 =========  ==================  =================  ==================  =================
 corner     brown-out timer_v   brown-out settle   late bias timer_v   late bias settle
 =========  ==================  =================  ==================  =================
-tt         0.482 V             4.02 us            0.120 V             1.32 us
-ss         0.482 V             3.39 us            0.174 V             1.21 us
-ff         0.481 V             4.80 us            0.087 V             1.48 us
-slow_cold  0.639 V             7.63 us            0.632 V             9.07 us
-fast_hot   0.317 V             1.20 us            0.084 V             0.97 us
+tt         0.481 V             5.12 us            0.124 V             1.34 us
+ss         0.481 V             4.67 us            0.176 V             1.19 us
+ff         0.480 V             5.77 us            0.093 V             1.52 us
+slow_cold  0.635 V             7.71 us            0.589 V             8.95 us
+fast_hot   0.316 V             1.07 us            0.122 V             0.89 us
 =========  ==================  =================  ==================  =================
 
-Both rows miss at slow_cold only. There the capacitor holds 0.64 V as the
-supply returns, and it has charged to 0.63 V on the leakage before the
-bias current arrives, against at most 0.48 V at the other corners. Note
-that the brown-out also leaves ff within 0.2 us of the limit.
+The brown-out misses at tt, ff and slow_cold, and the late bias at
+slow_cold. After a brown-out the capacitor holds about 0.48 V (0.64 V at
+slow_cold) as the supply returns, so the timer fires within a few hundred
+nanoseconds. Before the bias current arrives it charges to 0.59 V at
+slow_cold, against at most 0.18 V at the other corners.
+
+The timer's PMOS is 0.42/16. At 0.42/20 the regulator's landing error
+under mismatch outlasted the 5 us limit at ff (5.15 us on sample 8 of row
+``startup_mismatch``, ``signoff sim signoff/vantia.toml startup --corner
+ff --samples 10`` with the buffered pbias), while the late bias met its
+row at slow_cold by 0.04 us and the brown-out missed only at slow_cold. At
+0.42/16 the row ``startup_mismatch`` reads at most 4.31 us (ff, sample 8),
+and at 0.42/14 the landing at slow_cold starts to be cut short (4.32 us on
+one sample). The binding row is held, and the two open cases, which share
+the timer's cause, get worse.
 
 You can run one bench at one corner, for example
 ``signoff sim signoff/vantia.toml startup_late_bias --corner slow_cold``.
