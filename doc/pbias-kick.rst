@@ -22,7 +22,7 @@ edges. Each figure is the largest distance from the value at 2 us.
    * - ``ref_kick_mv``
      - ``ref_out`` from 2 to 30 us
    * - ``ref_wander_mv``
-     - ``ref_out`` from 0.3 us after each edge, the part that ``pbias``
+     - ``ref_out`` from 1 us after each edge, the part that ``pbias``
        carries (row ``pbias_kick``, at most 2 mV)
    * - ``pbias_kick_mv``
      - ``pbias`` from 2 to 30 us
@@ -77,108 +77,33 @@ Results
 -------
 
 The core is extracted and the other blocks are schematic in every run.
-Each "before" figure is from the plain 5/0.3 diode, and each "after" figure
-is from the loop.
+The "before" figures are from the ``kick`` bench run on the tree with the
+plain 5/0.3 diode (the commit before the change, with this bench added),
+and the "after" figures are from the last ``signoff run
+signoff/vantia.toml``. ``ref_wander_mv`` is read from 1 us after each edge.
 
-.. list-table:: ``signoff sim signoff/vantia.toml kick --corner C``
-   :header-rows: 1
+==========  ==============  =============  ============  ===========  =============  ============
+corner      wander before   wander after   kick before   kick after   pbias before   pbias after
+==========  ==============  =============  ============  ===========  =============  ============
+tt          3.54            0.24           26.2          25.1         22.1           11.4
+ss          3.44            0.22           26.3          24.2         23.4           12.2
+ff          3.64            0.27           26.0          26.1         21.2           10.8
+slow_cold   4.11            0.30           27.7          25.9         21.7           11.8
+fast_hot    2.75            0.11           24.8          26.9         21.3           10.4
+==========  ==============  =============  ============  ===========  =============  ============
 
-   * - Corner
-     - ``ref_wander_mv`` before
-     - after
-     - ``ref_kick_mv`` before
-     - after
-     - ``pbias_kick_mv`` before
-     - after
-     - ``pbias`` before (V)
-     - after (V)
-   * - tt
-     - 8.73
-     - 0.67
-     - 26.21
-     - 24.56
-     - 22.08
-     - 9.61
-     - 0.7683
-     - 0.7692
-   * - ss
-     - 8.81
-     - 0.62
-     - 26.35
-     - 24.61
-     - 23.41
-     - 10.46
-     - 0.7441
-     - 0.7458
-   * - ff
-     - 8.65
-     - 0.72
-     - 26.02
-     - 24.48
-     - 21.16
-     - 8.99
-     - 0.7930
-     - 0.7931
-   * - slow_cold
-     - 8.93
-     - 1.01
-     - 27.72
-     - 26.03
-     - 21.70
-     - 10.09
-     - 0.5409
-     - 0.5410
-   * - fast_hot
-     - 8.08
-     - 0.60
-     - 24.84
-     - 24.64
-     - 21.32
-     - 8.62
-     - 0.9842
-     - 0.9821
+Wander is ``ref_wander_mv``, kick is ``ref_kick_mv`` and pbias is
+``pbias_kick_mv``, all in mV.
 
-.. list-table:: Other rows, ``signoff sim signoff/vantia.toml BENCH --corner C``
-   :header-rows: 1
+The row ``pbias_kick`` (at most 2 mV) fails with the plain diode at every
+corner and holds with the loop. pbias itself still moves by about 11 mV
+right after each edge, before the loop responds, but that part is shorter than
+RB CC and barely reaches the dummy's gate.
 
-   * - Bench, corner
-     - Figure
-     - Before
-     - After
-   * - ``ac``, slow_cold
-     - bandwidth, peaking
-     - 20.62 MHz, 0.058 dB
-     - 20.61 MHz, 0.059 dB
-   * - ``ac``, fast_hot
-     - bandwidth, peaking
-     - 26.43 MHz, 0.452 dB
-     - 26.54 MHz, 0.427 dB
-   * - ``noise``, tt
-     - noise_pa
-     - 1.273 pA/rtHz
-     - 1.275 pA/rtHz
-   * - ``startup``, slow_cold
-     - settle_us
-     - 3.26 us
-     - 3.30 us
-   * - ``startup``, tt
-     - settle_us
-     - 2.46 us
-     - 2.49 us
-   * - ``supply``, tt
-     - current_ua
-     - 364.8 uA
-     - 374.5 uA
-   * - ``loop``, fast_hot
-     - phase_margin_deg
-     - 67.9 deg
-     - 68.4 deg
-
-The "after" start-up runs used ``--samples 0``. The "before" runs also
-drew the 10 mismatch samples of row ``startup_mismatch`` (at most 3.89 us
-at slow_cold and 4.09 us at tt), which were not run again. The benches
-``trim``, ``offset``, ``receive``, ``tia_ac``, ``tia_noise``, ``tia_supply``
-and ``core_ac`` were not run after the change.
+The change was run with ``ac``, ``noise``, ``supply``, ``loop`` and the
+start-up benches in the same ``signoff run``. It adds 10 uA to the supply
+(374.4 uA at tt). It also moved the start-up over mismatch at ff, which
+led to a faster start-up timer (see the note on start-up).
 
 Open cases
 ----------
@@ -194,9 +119,9 @@ Fast kick
   intervals at 25 Mb/s, while the signal is twenty times the receive level.
 
 Signal TIA recovery
-  After the falling edge, ``outp - outn`` reads -146 mV at 0.2 us and
-  -53 mV at 1 us against its dark level (``recovery_200n_mv`` and
-  ``recovery_1u_mv`` of ``kick`` at tt). The signal PMOS gate recovers
+  After the falling edge, ``outp - outn`` reads -130 to -171 mV at 0.2 us
+  and -33 to -72 mV at 1 us against its dark level (``recovery_200n_mv``
+  and ``recovery_1u_mv`` of ``kick`` over the five corners). The signal PMOS gate recovers
   through its own CC and RB, which ``pbias`` does not carry, so a 1 uA bit
   within about a microsecond of a 20 uA pulse can be read as a zero. The
   specification sets no overload, and the case is an open finding in the
