@@ -21,7 +21,7 @@ group        arrangement                                 devices
 NMOS         one diffusion: dummy, A4 B4 B4 A4, dummy    16 fingers 10/0.6
 PMOS         one diffusion in nwell: dummy, A2 B2 B2     8 fingers 10/0.3
              A2, dummy
-CF           dummy, A B B A, dummy                       4 MIM units 3.12 x 3.12 um
+CF           dummy, A B B A, dummy                       4 MIM units 3.02 x 3.02 um
 CC           two units side by side, mirrored            2 MIM 24.5 x 24.5 um
 RF           two arrays of dummy, A B B A, dummy         8 segments 1.41 x 110.6 um
 RS           ABBA, 8 segments a side                     16 segments 0.35 x 60.625 um
@@ -40,7 +40,7 @@ chain runs from its output down and up the first array, across the tops to
 the second array, and down and up again to its input. The ports are labelled
 on met2, and vdd on met3.
 
-The cell is 91.84 um by 125.69 um, 11543 um2 (``signoff run
+The cell is 91.24 um by 125.69 um, 11468 um2 (``signoff run
 signoff/tia_core.toml``, figure ``tia_core.area_um2``).
 
 Schematic
@@ -59,8 +59,8 @@ Extraction
 ----------
 
 The front end is simulated with the core extracted (capacitance only). The
-coupling from each TIA's input to its output is 5.78 fF on the signal side
-and 6.03 fF on the dummy side (``signoff extract signoff/tia_core.toml
+coupling from each TIA's input to its output is 5.65 fF on the signal side
+and 5.90 fF on the dummy side (``signoff extract signoff/tia_core.toml
 tia_core``). Most of it is fringe from the NMOS drain stripes to their gates
 and the plate fringe that Magic adds to each CF unit. The schematic ``tia``
 carries 6 fF from input to output as an estimated wire load.
@@ -71,16 +71,18 @@ extracted, gave:
 ==========  ================  =============  ==========
 corner      transimpedance    bandwidth      peaking
 ==========  ================  =============  ==========
-tt          100.03 kOhm       23.31 MHz      0.216 dB
-ss          99.29 kOhm        23.68 MHz      0.259 dB
-ff          100.78 kOhm       22.93 MHz      0.169 dB
-slow_cold   109.99 kOhm       20.62 MHz      0.058 dB
-fast_hot    88.56 kOhm        26.43 MHz      0.452 dB
+tt          100.02 kOhm       23.67 MHz      0.094 dB
+ss          99.27 kOhm        24.07 MHz      0.123 dB
+ff          100.78 kOhm       23.27 MHz      0.065 dB
+slow_cold   109.99 kOhm       20.83 MHz      0.028 dB
+fast_hot    88.57 kOhm        27.09 MHz      0.247 dB
 ==========  ================  =============  ==========
 
 The core alone (bench ``core_ac``) gives 100.01 kOhm at tt, 110.01 kOhm at
 slow_cold and 88.51 kOhm at fast_hot (``signoff sim signoff/tia_core.toml
-core_ac`` at each corner).
+core_ac`` at each corner). Its outputs carry 0.5 pF each there, more than
+the 0.38 pF of the post-amplifier's inputs that CF is tuned against, so the
+core alone peaks by 0.54 dB at fast_hot. No row holds the core's peaking.
 
 Failures met
 ------------
@@ -108,7 +110,13 @@ CF after extraction
   (``signoff sim signoff/vantia.toml ac`` on each size, runs not kept).
 
   Fix: CF units of 3.12 um on both sides, about 2.1 fF less per side than
-  before extraction, which leaves 0.048 dB and 0.62 MHz of margin.
+  before extraction, which left 0.048 dB and 0.62 MHz of margin.
+
+  Later the MIM that padded each post-amplifier input to 0.5 pF was
+  removed, which raised the TIA's output pole, and CF went one 0.1 um step
+  down to 3.02 um units to spend the freed peaking margin on bandwidth (see
+  the note on the crossings). The front end now keeps 0.25 dB at fast_hot
+  and 0.83 MHz at slow_cold.
 
 Bias tree in the core's bench
   The first ``core_ac`` bench fed the core from the bias tree and the DAC,
