@@ -36,8 +36,10 @@ First review
        the TIA drove only the pair's gate, about 90 fF. The front end then
        gives 18 to 20 MHz.
      - Blocks bandwidth.
-     - Each post-amplifier input presents 0.5 pF (pair gates plus a MIM), so
-       CF is tuned once for both benches.
+     - Each post-amplifier input presented 0.5 pF (pair gates plus a MIM),
+       so CF was tuned once for both benches. The MIM was removed later
+       and CF tuned on the front end (see the review of the lighter
+       post-amplifier input).
      - ``ac`` at every corner (row bandwidth), ``tia_ac`` at tt, ss and ff.
    * - The trim search reset ngspice between codes, which draws every
        mismatch term again, so each code saw another circuit.
@@ -60,8 +62,8 @@ First review
    * - The model's TIA poles fitted on the 0.5 pF bench while the front end
        loaded the TIA with 90 fF, so the model's bandwidth is 19 % off.
      - Blocks model.
-     - Every block is fitted with its real next stage as load; with the
-       0.5 pF inputs of the pair both benches see the same load.
+     - Every block is fitted with its real next stage as load, the TIA
+       with the pair's inputs.
      - Later: bench ``model`` at every corner.
    * - Noise at 50 uA per TIA with the whole input capacitance counted gives
        1.36 to 1.48 pA/rtHz for the front end.
@@ -334,3 +336,215 @@ PDK. The review ran one-corner benches with the devices under test changed.
 The layout itself met one more case, a long middle link in each RF chain
 that raised the peaking of the core to 0.67 dB at fast_hot. It is described
 with its fix in the note on the drawn core.
+
+Repairs after the review of the first build
+-------------------------------------------
+
+A review of the first build with the drawn core's plan listed the repairs
+below. Each was made on the schematic or in the benches before the core was
+signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bandwidth margin before extraction: 21.0 MHz at slow_cold and
+       0.42 dB at fast_hot on the schematic, while the drawn core costs
+       about 0.2 MHz a femtofarad of input-to-output coupling.
+     - Blocks bandwidth with the core extracted.
+     - The compensation was tried against the whole RF CF spread in nine
+       recorded attempts. The post-amplifier's padding MIM came off and CF
+       went one step down, which leaves 20.83 MHz at slow_cold and
+       0.25 dB at fast_hot with the core extracted.
+     - ``ac`` at every corner; ``make attempts`` (``sweeps/attempts.txt``)
+       and the note on the crossings.
+   * - The receive bench slices at the UI centre of the input and ignores
+       the front end's own latency of 10 to 12 ns.
+     - Costs margin (the figure says little about the eye).
+     - ``errors`` keeps its rule, and the bench also prints the latency
+       from the pattern's first edge and the vertical eye opening at the UI
+       centre and one latency later.
+     - ``receive`` at every corner; ``tests/test_receive.tcl`` (a known
+       delay, twice that delay, a waveform with no edge).
+   * - ``pbias`` is shared by both TIAs, so a 20 uA input moves it by
+       about 22 mV and the dummy's output by 3 to 4 mV for a microsecond.
+     - Costs margin (baseline wander after large inputs).
+     - The PMOS reference diode sits in a loop with an NMOS follower, which
+       holds ``pbias`` at low impedance (see the note on the pbias kick).
+     - Bench ``kick`` and row ``pbias_kick`` (at most 2 mV) at every
+       corner: 0.11 to 0.30 mV, against 2.75 to 4.11 mV with the diode.
+   * - The noise sweep ended at 19.95 MHz, so the 20 MHz point was never
+       read.
+     - Costs margin.
+     - Linear sweeps of 0.1 MHz steps end on 20 MHz in ``noise`` and
+       ``tia_noise``, and ``measure::noise_peak`` fails on a sweep that
+       stops short.
+     - ``noise`` and ``tia_noise`` at tt; ``tests/test_noise.tcl``.
+   * - Comments gave figures that the models do not: RB's noise, and the
+       tia's supply figure without the shared PMOS reference branch.
+     - Cosmetic.
+     - The comments quote the simulated 0.27 MOhm and 0.35 pA/rtHz, and
+       the README says what the tia's supply row leaves out.
+     - ``tia_noise`` prints ``rb_noise_pa`` and ``rs_noise_pa``.
+   * - Pending rows and the sizing note cited runs that were not kept.
+     - Cosmetic.
+     - The brown-out and the late bias current are kept benches with rows
+       of their own, and the notes quote only kept benches.
+     - ``startup_brownout`` and ``startup_late_bias`` at every corner,
+       listed on ``signoff/pending``.
+   * - Differential supply rejection rests on the dummy's MIM matching the
+       photodiode, an outside capacitor that does not follow the MIM's
+       corner. With 1.14 pF of MIM at slow_cold against 1 pF on the bench,
+       supply ripple at 10 MHz reaches outp - outn almost unattenuated, and
+       a 50 mV supply step gives a spike of about 38 mV.
+     - Costs margin (no row of the specification).
+     - Open. It is taken up with the supply rejection work after the
+       specification stands.
+     - No bench yet.
+
+Review of the buffered pbias
+----------------------------
+
+The follower loop on ``pbias`` went to a fresh review with the
+specification and the change. It ran the benches and its own decks at the
+corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The late bias current then settled in 4.88 us at slow_cold, so its
+       pending row stood over nothing that failed, while the crossings at
+       -40 C still missed.
+     - Blocks CI (a pending row must have something under it).
+     - The start-up timer was made faster for the case below, after which
+       the late bias misses at slow_cold again (8.95 us) and stays listed.
+     - ``startup_late_bias`` at every corner; ``signoff/pending``.
+   * - Row ``pbias_kick`` read ``ref_out`` from 0.3 us after each edge,
+       where the core's coupling and the post-amplifier's fast kick are
+       still decaying, so most of its figure came from paths that
+       ``pbias`` does not carry.
+     - Costs margin; the row's text was wrong.
+     - The row reads from 1 us after each edge.
+     - ``kick`` at every corner (0.11 to 0.30 mV with the loop, 2.75 to
+       4.11 mV with the plain diode).
+   * - XMPD keeps only 26 mV over its vdsat at fast_hot, and the loop's
+       gain falls to about 8 there.
+     - Costs margin.
+     - None. A 5 uA follower sink with a wider follower raised the headroom
+       but moved the start-up over mismatch at ff further from its limit.
+       The comment states the figures.
+     - ``kick`` and ``ac`` at fast_hot.
+   * - The DAC reference comment gave an LSB range within 10 % of typical;
+       it is 4.2 to 5.2 nA, within 13 %.
+     - Cosmetic.
+     - The comment is restated.
+     - None (a comment).
+
+The review also found sound: the loop's phase margin of 88 to 94 degrees
+at every corner and crossing with its real loads, no resting state without
+current, start-up with fast supply ramps and a late bias current, the TIA
+currents within 2.2 % of the diode's, and the noise.
+
+Review of the lighter post-amplifier input
+------------------------------------------
+
+The post-amplifier's padding MIM was removed, CF went from 3.12 to 3.02 um
+units, and the degeneration and loads went from 1.25 and 2.4 kOhm to 1.57
+and 2.9 kOhm. This reverses the first review's fix of a 0.5 pF load at each
+post-amplifier input. The TIA now drives the pair's own 0.38 pF in the
+front end and 0.5 pF on the reference check's bench, and CF is tuned on the
+front end with the core extracted, while the tia alone keeps its rows at
+tt, ss and ff with margin. A fresh review with the specification and the
+change found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Row ``startup_mismatch`` missed at ff: 5.21 us on sample 8. The
+       buffered pbias adds devices ahead of the regulator, which redraws
+       the fixed-seed mismatch, and the regulator's landing error then
+       outlasted the timer.
+     - Blocks a row.
+     - The timer's PMOS went from 0.42/20 to 0.42/16, so it fires early
+       enough at ff and late enough at slow_cold (see the note on
+       start-up).
+     - ``startup_mismatch`` at every corner: at most 4.31 us (ff).
+   * - The 30-sample offset sigma rose from 4.34 to 5.42 mV at tt and
+       reads 5.95 mV at slow_cold, against 6 mV. Removing the two MIMs
+       redraws the fixed-seed samples, and over 100 samples the sigma is
+       4.80 mV at tt both before and after.
+     - Costs margin on the offset row.
+     - None in the circuit. The row stays on its 30 samples at tt.
+     - ``offset`` at tt; ``signoff sim signoff/vantia.toml offset
+       --corner tt --samples 100`` on both trees.
+   * - The crossing record, the pending list and the note on the
+       crossings still described the tree before the change.
+     - Cosmetic.
+     - ``make crossings`` was run again on the final tree and the note and
+       list rewritten.
+     - ``sweeps/crossings.txt``.
+   * - The first review's rows still named the padding MIM as the fix for
+       the TIA's load and for the model's fit.
+     - Cosmetic; the model's fit must use the real load.
+     - This section records the change. The model's TIA is fitted with
+       the pair as its load.
+     - Later: bench ``model``.
+   * - The note on the drawn core still gave 3.12 um CF units, and two
+       patch leftovers (``.orig``) were committed.
+     - Cosmetic.
+     - The note is updated and the leftovers removed.
+     - None (records).
+   * - The tia alone peaks by 0.49 dB at ss with low passives and 85 C
+       (0.38 dB before), because CF is now tuned for the lighter load.
+     - Costs margin on a crossing line that no row holds.
+     - None needed. The reference check holds the tia at tt, ss and ff.
+     - ``make crossings`` (``tia_ac`` lines).
+
+The review also found sound: bandwidth and peaking at every corner, the
+phase margin (75 to 83 degrees at the CI corners), the pair's linearity and
+output common mode at slow_cold, the trim at every corner, the receive
+bench, noise and supply, DRC and LVS of the redrawn core, and both planted
+faults.
+
+Findings of the large-input bench
+---------------------------------
+
+The ``kick`` bench showed two more cases. Neither has a row in the
+specification, and both are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``ref_out`` moves by 24 to 27 mV in the first 0.1 us after each
+       edge of a 20 uA pulse, through the couplings between the core's
+       halves (7.3 fF between the inputs, 5.7 fF between the PMOS gates)
+       and through the post-amplifier.
+     - Costs margin for about two unit intervals after a large input.
+     - Open.
+     - ``kick`` prints ``ref_kick_mv``.
+   * - After a 20 uA pulse ends, outp - outn reads 130 to 171 mV below
+       its dark level at 0.2 us and 33 to 72 mV at 1 us, while the signal
+       PMOS gate recovers through its own CC and RB. A 1 uA bit in that
+       time can be read as a zero.
+     - Costs overload recovery (no row).
+     - Open, taken up with the DC offset-cancellation loop.
+     - ``kick`` prints ``recovery_200n_mv`` and ``recovery_1u_mv``.

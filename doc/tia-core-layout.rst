@@ -115,8 +115,8 @@ CF after extraction
   Later the MIM that padded each post-amplifier input to 0.5 pF was
   removed, which raised the TIA's output pole, and CF went one 0.1 um step
   down to 3.02 um units to spend the freed peaking margin on bandwidth (see
-  the note on the crossings). The front end now keeps 0.25 dB at fast_hot
-  and 0.83 MHz at slow_cold.
+  the note on the crossings). The front end now keeps 0.25 dB of peaking
+  margin at fast_hot and 0.83 MHz of bandwidth margin at slow_cold.
 
 Bias tree in the core's bench
   The first ``core_ac`` bench fed the core from the bias tree and the DAC,

@@ -43,61 +43,69 @@ junction areas and estimated wire loads.
 
 ## Results
 
-The figures come from one `signoff run` of each configuration on this tree
-(the tables that the runs leave in `build/signoff/NAME/spec/table.md`).
-Front-end figures are taken with the core extracted and the other blocks
-as schematics. The tia rows of the reference check are taken on the
-schematic `tia`. Corners are tt, ss and ff at 27 C and 1.8 V, slow_cold (ss,
-1.71 V, -40 C, passives high) and fast_hot (ff, 1.89 V, 85 C, passives low).
+Every figure below comes from one run on this tree. "vantia run" is
+`signoff run signoff/vantia.toml` and "core run" is `signoff run
+signoff/tia_core.toml` (the tables that they leave in
+`build/signoff/NAME/spec/table.md`). Front-end figures are taken with the
+core extracted and the other blocks as schematics. The tia rows of the
+reference check are taken on the schematic `tia`. Corners are tt, ss and ff
+at 27 C and 1.8 V, slow_cold (ss, 1.71 V, -40 C, passives high) and
+fast_hot (ff, 1.89 V, 85 C, passives low).
 
-| figure | limit | worst | where | source |
-|---|---|---|---|---|
-| transimpedance, front end | 85 to 115 kOhm | 88.56 / 109.99 kOhm | fast_hot / slow_cold | extracted core |
-| bandwidth of outp - outn | at least 20 MHz | 20.62 MHz | slow_cold | extracted core |
-| bandwidth, stretch | at least 25 MHz | 20.62 MHz (missed) | slow_cold | extracted core |
-| peaking | at most 0.5 dB | 0.452 dB | fast_hot | extracted core |
-| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.275 pA/rtHz (schematic core: 1.236) | tt | extracted core |
-| supply current | at most 400 uA | 365 uA | tt | extracted core |
-| untrimmed offset, sigma of 30 samples | at most 6 mV | 4.03 mV | tt | extracted core |
-| offset after trim, 10 samples a corner | at most 1 mV | 0.456 mV | ff | extracted core |
-| offset after trim, 30 samples a corner | at most 1 mV | 0.468 mV | slow_cold | extracted core |
-| offset after trim, stretch | at most 0.5 mV | 0.456 mV | ff | extracted core |
-| wrong bits, 1 uA PRBS7 at 25 Mb/s | 0 | 0 | every corner | extracted core |
-| phase margin of the TIA loop | at least 60 deg | 67.9 deg | fast_hot | extracted core |
-| start-up after a 1 us supply ramp, code 0 | at most 5 us | 3.26 us | slow_cold | extracted core |
-| start-up, 10 mismatch samples a corner | at most 5 us | 4.79 us | ff | extracted core |
-| post-amplifier gain | 1.8 to 2.2 | 1.873 / 2.125 | fast_hot / slow_cold | extracted core |
-| tail sink Vds, dark | at least 0.15 V | 0.196 V | slow_cold | extracted core |
-| tail sink Vds, 1 uA of light | at least 0.1 V | 0.125 V | slow_cold | extracted core |
-| core alone: transimpedance | 85 to 115 kOhm | 88.51 / 110.01 kOhm | fast_hot / slow_cold | extracted core |
-| core area | | 11543 um2 (91.84 x 125.69 um) | | layout |
-| tia alone: transimpedance at tt | 99 to 101 kOhm | 100.03 kOhm | tt | schematic |
-| tia alone: bandwidth at tt, ss, ff | at least 20 MHz | 25.03 MHz | ff | schematic |
-| tia alone: peaking at tt, ss, ff | at most 0.5 dB | 0.066 dB | ss | schematic |
-| tia alone: input noise | at most 1.2 pA/rtHz | 0.875 pA/rtHz | tt | schematic |
-| tia alone: supply current | at most 80 uA | 76.0 uA, the tia's own supply only: the 10.4 uA PMOS reference branch in `bias`, which both TIAs share, is not counted | tt | schematic |
+| figure | limit | worst | where | netlist | run |
+|---|---|---|---|---|---|
+| transimpedance, front end | 85 to 115 kOhm | 88.57 / 109.99 kOhm | fast_hot / slow_cold | extracted core | vantia run |
+| bandwidth of outp - outn | at least 20 MHz | 20.83 MHz | slow_cold | extracted core | vantia run |
+| bandwidth, stretch | at least 25 MHz | 20.83 MHz (missed) | slow_cold | extracted core | vantia run |
+| peaking | at most 0.5 dB | 0.247 dB | fast_hot | extracted core | vantia run |
+| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.278 pA/rtHz | tt | extracted core | vantia run |
+| input noise, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.239 pA/rtHz | tt | schematic core | vantia run, printed beside it |
+| supply current | at most 400 uA | 374.4 uA | tt | extracted core | vantia run |
+| untrimmed offset, sigma of 30 samples | at most 6 mV | 5.42 mV | tt | extracted core | vantia run |
+| offset after trim, 10 samples a corner | at most 1 mV | 0.472 mV | slow_cold | extracted core | vantia run |
+| offset after trim, 30 samples a corner | at most 1 mV | 0.506 mV | ff | extracted core | vantia run |
+| offset after trim, stretch | at most 0.5 mV | 0.472 mV | slow_cold | extracted core | vantia run |
+| wrong bits, 1 uA PRBS7 at 25 Mb/s | 0 | 0 | every corner | extracted core | vantia run |
+| eye opening at the UI centre / one latency later | no row | 160.4 / 169.2 mV | slow_cold / fast_hot | extracted core | vantia run |
+| phase margin of the TIA loop | at least 60 deg | 71.9 deg | fast_hot | extracted core | vantia run |
+| start-up after a 1 us supply ramp, code 0 | at most 5 us | 3.06 us | slow_cold | extracted core | vantia run |
+| start-up, 10 mismatch samples a corner | at most 5 us | 4.31 us | ff | extracted core | vantia run |
+| start-up after a 10 us brown-out | at most 5 us | 7.71 us (missed, listed) | slow_cold | extracted core | vantia run |
+| start-up with the bias 50 us late | at most 5 us | 8.95 us (missed, listed) | slow_cold | extracted core | vantia run |
+| dummy output wander after a 20 uA pulse | at most 2 mV | 0.30 mV | slow_cold | extracted core | vantia run |
+| post-amplifier gain | 1.8 to 2.2 | 1.936 / 2.159 | fast_hot / slow_cold | extracted core | vantia run |
+| tail sink Vds, dark | at least 0.15 V | 0.195 V | slow_cold | extracted core | vantia run |
+| tail sink Vds, 1 uA of light | at least 0.1 V | 0.120 V | slow_cold | extracted core | vantia run |
+| core alone: transimpedance | 85 to 115 kOhm | 88.51 / 110.01 kOhm | fast_hot / slow_cold | extracted core | core run |
+| core area | | 11468 um2 (91.24 x 125.69 um) | | layout | core run |
+| tia alone: transimpedance at tt | 99 to 101 kOhm | 100.02 kOhm | tt | schematic | vantia run |
+| tia alone: bandwidth at tt, ss, ff | at least 20 MHz | 25.76 MHz | ff | schematic | vantia run |
+| tia alone: peaking at tt, ss, ff | at most 0.5 dB | 0.128 dB | ss | schematic | vantia run |
+| tia alone: input noise | at most 1.2 pA/rtHz | 0.876 pA/rtHz | tt | schematic | vantia run |
+| tia alone: supply current | at most 80 uA | 75.2 uA, the tia's own supply only: the PMOS reference and its follower in `bias` (20 uA), which both TIAs share, are not counted | tt | schematic | vantia run |
 
 The specification holds the noise on the schematic. CI judges it with the
 core extracted (`noise_pa`), which reads higher, and the bench prints the
 schematic core's figure beside it (`noise_schematic_pa`) and says which core
-each came from. signoff labels every
-front-end row "met on the schematic", because the post-amplifier, the bias
-tree and the DAC are not drawn yet.
+each came from. signoff labels every front-end row "met on the schematic",
+because the post-amplifier, the bias tree and the DAC are not drawn yet.
 
-The post-amplifier gain, both tail rows, the 30-sample trim run and the
-start-up over mismatch are rows of the project's own, added where a review
-showed that the specification's rows could pass a broken post-amplifier or
-tail bias, or draw too few mismatch samples. The crossings of the ranges (for example ss with low
-passives at 85 C) run outside CI with `make crossings`, which records every
-figure in `sweeps/crossings.txt`. Some front-end rows miss there; they are
-listed in `signoff/pending` and in `doc/crossings.rst`. Three start-up cases
-found by review (a brown-out at -40 C, a late bias current, mismatch at one
-crossing) are open too; `doc/startup.rst` describes them.
+The post-amplifier gain, both tail rows, the 30-sample trim run, the
+start-up over mismatch, after a brown-out and with a late bias current,
+and the dummy's wander are rows of the project's own, added where a review
+showed that the specification's rows could pass a broken post-amplifier,
+tail bias or start-up, draw too few mismatch samples, or miss a large
+input's effect on the reference. The crossings of the ranges (for example
+ss with low passives at 85 C) run outside CI with `make crossings`, which
+records every figure in `sweeps/crossings.txt`, and the attempts at their
+misses run with `make attempts` (`sweeps/attempts.txt`). The misses that
+stay are listed in `signoff/pending` and described in `doc/crossings.rst`.
+The start-up cases after a brown-out, with a late bias current and over
+mismatch at one crossing share one cause, described in `doc/startup.rst`.
 
 The Verilog-A model and its bench are not built yet. They stand in
 `signoff/pending`, which CI prints, so the front end's run ends SIGNOFF
-OPEN. The core's own run, `signoff run signoff/tia_core.toml`, ends SIGNOFF
-PASS.
+OPEN. The core's own run ends SIGNOFF PASS.
 
 ## Getting started
 
@@ -162,6 +170,7 @@ next stage and feeds it through a real source impedance, except `trim`,
 | `startup` | settling after a 1 us supply ramp under 1 uA of light at code 0 (`scripts/settle.tcl`) |
 | `startup_brownout` | settling after the supply returns from a 10 us dip to 0 V, from the operating point, code 0, 1 uA of light |
 | `startup_late_bias` | settling after a bias current that arrives 50 us after the supply, code 0, 1 uA of light |
+| `kick` | the dummy's output and pbias under a 20 uA photocurrent pulse, and the signal TIA's recovery after it |
 | `starter_op` | the self-biased starter inverter, kept as the reason for the current bias (`make starter`) |
 
 The trim search sets codes with `alter` on the trim-pin sources and `op`,
@@ -179,5 +188,5 @@ measures the first code again at the end.
 | `layout/` | `tia_core.tcl`, the Magic script of the drawn core (`make layout` builds it into `build/layout/`); `plot.py` renders it for the docs (`make plot`, KLayout's Python module) |
 | `signoff/` | `vantia.toml` and `tia_core.toml`, the locked limits files they include, `pending` |
 | `tests/` | Tcl tests (`tclsh tests/run.tcl`), inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `sweeps/` | runs outside CI: `crossings.toml` and the record `crossings.txt` that `make crossings` writes |
+| `sweeps/` | runs outside CI: `crossings.toml` and the record `crossings.txt` that `make crossings` writes; the attempts at the crossing misses as patches in `attempts/` and the record `attempts.txt` that `make attempts` writes |
 | `doc/` | design review, design notes and the layout plot |
