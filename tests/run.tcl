@@ -88,12 +88,12 @@ proc write_table {path names rows} {
 }
 
 # Run a post script on a folder, returning exit code, stdout and stderr
-proc post {script dir} {
+proc post {script dir {arguments {}}} {
     global env scratch
     set env(SIGNOFF_DIR) $dir
     set errors [file join $scratch stderr.txt]
     set code 0
-    if {[catch {exec tclsh $script 2> $errors} output options]} {
+    if {[catch {exec tclsh $script {*}$arguments 2> $errors} output options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] ne "CHILDSTATUS"} {
             error "cannot run $script: $output"
@@ -108,10 +108,10 @@ proc post {script dir} {
 }
 
 # Check that a post script fails with a message
-proc expect_failure {script dir pattern} {
-    lassign [post $script $dir] code output message
+proc expect_failure {script dir pattern {arguments {}}} {
+    lassign [post $script $dir $arguments] code output message
     if {$code == 0} {
-        error "$script passed on $dir and printed '$output'"
+        error "$script $arguments passed on $dir and printed '$output'"
     }
     if {![string match $pattern $message]} {
         error "message '$message' does not match '$pattern'"

@@ -44,36 +44,6 @@ proc startup_files {name rows point {stem startup}} {
     return $dir
 }
 
-# Run settle.tcl with arguments, returning exit code, stdout and stderr
-proc settle_post {dir arguments} {
-    global env scratch
-    set env(SIGNOFF_DIR) $dir
-    set errors [file join $scratch stderr.txt]
-    set code 0
-    if {[catch {exec tclsh $::settle_script {*}$arguments 2> $errors} output options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error "cannot run settle.tcl: $output"
-        }
-        set code [lindex $status 2]
-    }
-    unset env(SIGNOFF_DIR)
-    set handle [open $errors r]
-    set message [string trim [read $handle]]
-    close $handle
-    return [list $code $output $message]
-}
-
-proc expect_settle_failure {dir arguments pattern} {
-    lassign [settle_post $dir $arguments] code output message
-    if {$code == 0} {
-        error "settle.tcl $arguments passed on $dir and printed '$output'"
-    }
-    if {![string match $pattern $message]} {
-        error "message '$message' does not match '$pattern'"
-    }
-}
-
 case "settle: exponential from above" {
     set settle [measure::settle_time [startup 0.2 0.05 0.3e-6] {{1.8 0.2 0.9 0.85}} 1e-6]
     expect_near $settle [expr {0.3e-6 * log(50)}] 2e-9
@@ -162,7 +132,7 @@ foreach file {startup startup_op} {
 
 case "settle.tcl: ngspice supply dip into an RC lag, from the return" {
     set dir [simulate_case dip_rc.cir dip_rc]
-    lassign [settle_post $dir {dip 13e-6}] code output message
+    lassign [post $::settle_script $dir {dip 13e-6}] code output message
     expect_equal $code 0
     regexp {^settle_us = (\S+)$} $output -> settle
     expect_near $settle [expr {0.3 * log(0.9 * 0.3 * (1 - exp(-1 / 0.3)) / 1e-3)}] 0.002
@@ -170,7 +140,7 @@ case "settle.tcl: ngspice supply dip into an RC lag, from the return" {
 
 case "settle.tcl: written dip, from the return" {
     set dir [startup_files settle_dip [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
-    lassign [settle_post $dir {dip 13e-6}] code output message
+    lassign [post $::settle_script $dir {dip 13e-6}] code output message
     expect_equal $code 0
     regexp {^settle_us = (\S+)$} $output -> settle
     expect_near $settle [expr {0.3 * log(50)}] 0.001
@@ -178,7 +148,7 @@ case "settle.tcl: written dip, from the return" {
 
 case "settle.tcl: written dip, twice as slow" {
     set dir [startup_files settle_dip_slow [dip 0.2 -0.05 0.6e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
-    lassign [settle_post $dir {dip 13e-6}] code output message
+    lassign [post $::settle_script $dir {dip 13e-6}] code output message
     expect_equal $code 0
     regexp {^settle_us = (\S+)$} $output -> settle
     expect_near $settle [expr {0.6 * log(50)}] 0.001
@@ -186,7 +156,7 @@ case "settle.tcl: written dip, twice as slow" {
 
 case "settle.tcl: the event's end sets the reference" {
     set dir [startup_files settle_dip_early [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
-    lassign [settle_post $dir {dip 12e-6}] code output message
+    lassign [post $::settle_script $dir {dip 12e-6}] code output message
     expect_equal $code 0
     regexp {^settle_us = (\S+)$} $output -> settle
     expect_near $settle [expr {1 + 0.3 * log(50)}] 0.001
@@ -194,14 +164,14 @@ case "settle.tcl: the event's end sets the reference" {
 
 case "settle.tcl: named files, not the startup files" {
     set dir [startup_files settle_named [startup 0.2 0.05 0.3e-6] {1.8 0.2 0.9 0.85}]
-    expect_settle_failure $dir {dip 13e-6} "settle: *dip.txt is missing"
+    expect_failure $::settle_script $dir "settle: *dip.txt is missing" {dip 13e-6}
 }
 
 foreach file {dip dip_op} {
     case "settle.tcl: missing $file.txt fails" [string map [list FILE $file] {
         set dir [startup_files settle_dip_missing [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
         file delete [file join $dir FILE.txt]
-        expect_settle_failure $dir {dip 13e-6} "settle: *FILE.txt is missing"
+        expect_failure $::settle_script $dir "settle: *FILE.txt is missing" {dip 13e-6}
     }]
 }
 
@@ -209,13 +179,13 @@ foreach file {dip dip_op} source {startup startup_op} {
     case "settle.tcl: garbled $file.txt fails" [string map [list FILE $file SOURCE $source] {
         set dir [startup_files settle_dip_garbled [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
         file copy -force [file join $cases garbled SOURCE.txt] [file join $dir FILE.txt]
-        expect_settle_failure $dir {dip 13e-6} "settle: *FILE.txt*is not a number"
+        expect_failure $::settle_script $dir "settle: *FILE.txt*is not a number" {dip 13e-6}
     }]
 }
 
 case "settle.tcl: waveform ending before the event's end fails" {
     set dir [startup_files settle_dip_late [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
-    expect_settle_failure $dir {dip 40e-6} "settle: waveform ends before the ramp does"
+    expect_failure $::settle_script $dir "settle: waveform ends before the ramp does" {dip 40e-6}
 }
 
 foreach arguments {dip {dip 13e-6 1} {dip 13us} {dip 0} {dip -13e-6} {../dip 13e-6} {"" 13e-6}} \
@@ -223,6 +193,6 @@ foreach arguments {dip {dip 13e-6 1} {dip 13us} {dip 0} {dip -13e-6} {../dip 13e
         "*is not a time in seconds" "*is not a time in seconds" "*is not a file stem" "*is not a file stem"} {
     case "settle.tcl: arguments '$arguments' fail" [string map [list ARGUMENTS [list $arguments] PATTERN $pattern] {
         set dir [startup_files settle_arguments [dip 0.2 0.05 0.3e-6 13e-6] {1.8 0.2 0.9 0.85} dip]
-        expect_settle_failure $dir ARGUMENTS "settle: PATTERN"
+        expect_failure $::settle_script $dir "settle: PATTERN" ARGUMENTS
     }]
 }
