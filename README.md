@@ -126,7 +126,7 @@ installs the Debian packages it needs (`tcl`, `tcllib`, `make`).
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 71 s on an 8-core machine from a clean clone with the
+`.ci/run` took 82 s on an 8-core machine from a clean clone with the
 shared lock beside it and the packages already installed, the core's layout
 and both sign-off runs included. It has not been timed on 2 cores.
 
