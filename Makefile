@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/vantia.toml
 
-.PHONY: all frontend test unit core layout plot signoff crossings attempts starter clean
+.PHONY: all frontend test unit core layout model plot signoff crossings attempts pattern starter clean
 
 all: frontend
 
@@ -29,11 +29,16 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
 
+# Compile the Verilog-A model into build/model
+model:
+	mkdir -p build/model
+	openvaf model/vantia.va -o build/model/vantia.osdi
+
 # Render the built core for the docs
 plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tia_core.gds doc/tia_core_layout.png
 
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -46,6 +51,10 @@ crossings: layout
 # Run the recorded attempts at the crossing misses, each patch on a copy of the tree
 attempts: layout
 	tclsh scripts/attempts.tcl
+
+# Run a PRBS15 with noise through the model fitted at each corner
+pattern: layout model
+	tclsh scripts/pattern.tcl
 
 # Show the self-biased starter inverter at typical and slow_cold
 starter:

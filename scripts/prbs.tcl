@@ -9,18 +9,24 @@ namespace eval prbs {
     variable count 254
 }
 
-# PRBS7 from the polynomial x^7 + x^6 + 1 with every stage set to one at the
-# start. Each new bit is stage 7 xor stage 6, and the bit that is shifted in
-# is the output, so the sequence repeats after 127 bits.
-proc prbs::sequence {count} {
-    set state 0x7f
+# PRBS from the polynomial x^length + x^(length-1) + 1 with every stage set
+# to one at the start. Each new bit is the xor of the last two stages, and
+# the bit that is shifted in is the output, so the sequence repeats after
+# 2^length - 1 bits. Lengths 7 and 15 are the PRBS7 and PRBS15 of the field.
+proc prbs::lfsr {length count} {
+    set mask [expr {(1 << $length) - 1}]
+    set state $mask
     set bits {}
     for {set k 0} {$k < $count} {incr k} {
-        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
-        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        set bit [expr {(($state >> ($length - 1)) ^ ($state >> ($length - 2))) & 1}]
+        set state [expr {(($state << 1) | $bit) & $mask}]
         lappend bits $bit
     }
     return $bits
+}
+
+proc prbs::sequence {count} {
+    return [prbs::lfsr 7 $count]
 }
 
 # Corner points of the photocurrent, each edge starting on a bit boundary

@@ -345,3 +345,11 @@ case "receive.tcl: flat waveform fails after counting its errors" {
     expect_equal [string match "receive: outp - outn steps by 0.0 mV*no edge" $message] 1
     expect_error {figure $output latency_ns} "no latency_ns*"
 }
+
+case "prbs: PRBS15 has period 32767 with 16384 ones and a longest run of 15 ones" {
+    set bits [prbs::lfsr 15 65534]
+    expect_equal [lrange $bits 0 32766] [lrange $bits 32767 end]
+    expect_equal [llength [lsearch -all [lrange $bits 0 32766] 1]] 16384
+    lassign [measure::longest_run [lrange $bits 0 32766] 1] first last
+    expect_equal [expr {$last - $first + 1}] 15
+}
