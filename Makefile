@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/vantia.toml
 
-.PHONY: all frontend test unit core layout model plot signoff crossings attempts pattern starter clean
+.PHONY: all frontend test unit core layout model plot plots datasheet signoff crossings note attempts pattern starter clean
 
 all: frontend
 
@@ -38,15 +38,30 @@ model:
 plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/tia_core.gds doc/tia_core_layout.png
 
+# Run the benches behind the datasheet plots at typical and draw them into doc
+plots: layout model
+	tclsh scripts/plots.tcl
+
 signoff: layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
+# Write the characteristics table from the tables of the last make signoff
+datasheet:
+	tclsh scripts/characteristics.tcl doc/characteristics.rst signoff/pending \
+		signoff/vantia.toml build/signoff/vantia/spec/values.csv \
+		signoff/tia_core.toml build/signoff/tia_core/spec/values.csv
+
 # Run each block's shortest bench at the crossings outside CI
 crossings: layout
 	tclsh scripts/crossings.tcl
+
+# Figures of the design note: the signal TIA's operating point at each corner
+# and a CF sweep on a copy of the tree, outside CI (sweeps/design_note.txt)
+note:
+	tclsh scripts/note.tcl
 
 # Run the recorded attempts at the crossing misses, each patch on a copy of the tree
 attempts: layout

@@ -14,6 +14,8 @@ Rbias vdd ibias 10Meg
 Iph 0 in dc 0 ac 1
 
 .control
+set wr_singlescale
+set wr_vecnames
 save outp outn x1.sig_out x1.ref_out x1.tailp x1.tailn
 op
 let tailp_vds = v(x1.tailp)
@@ -38,6 +40,10 @@ echo "transimpedance_kohm = $&transimpedance_kohm"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 echo "peaking_db = $&peaking_db"
 echo "postamp_gain = $&postamp_gain"
+
+* write outp - outn for the plots
+let vdiff = v(outp)-v(outn)
+wrdata ac.txt vdiff
 
 * tail of the signal side with 1 uA of light, the receive level
 alter iph dc=1u
