@@ -43,7 +43,7 @@ XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 XRF4 rf3 in vss sky130_fd_pr__res_high_po w=1.41 l=110.6
 
 * level shift
-* 0.45 MOhm draws about 1.4 uA through RF, which lifts the output 0.14 V
+* 0.49 MOhm in the kit's model at tt draws about 1.4 uA through RF, which lifts the output 0.14 V
 * above the input so the post-amplifier's tail sinks keep 0.12 V at
 * slow_cold under 1 uA of light. The lift follows the sheet ratio RF/RS and
 * adds 0.18 pA/rtHz at 1 MHz and tt (rs_noise_pa).

@@ -1,10 +1,10 @@
 Design note: the TIA's finite gain, and how CF damps its loop
 ==============================================================
 
-This note derives two results for the signal TIA and compares each with
-simulation. The first is the transimpedance that the inverter's finite gain
-leaves. The second is how CF adds a zero to the loop and removes the
-peaking of its two poles. Every figure quoted comes from
+The signal TIA is an inverter with RF and CF in feedback. Its finite gain
+leaves a small transimpedance error, and CF puts a zero in its loop that
+damps the peaking of the loop's two poles. Both are derived below and set
+beside simulation. Every figure quoted comes from
 ``sweeps/design_note.txt``, which ``make note`` (``scripts/note.tcl``)
 writes. The last run made 38 simulations, one at a time, in 49 s of wall
 time.
@@ -119,9 +119,7 @@ fast_hot    1.361  0.899  25.37  91.44   446.84  37.18  88.569    88.574    -0.0
 The ``ac`` bench, on the same netlist, reads 100.023, 99.269, 100.782,
 109.989 and 88.574 kOhm at the same corners, the deck's figures to within
 1 ohm. The formula holds to 0.007 % at every corner. The finite gain
-costs 2.9 % at tt (Zt = 0.971 RF). Note that RS in the kit's model is
-0.49 MOhm at tt, not the 0.45 MOhm of the comment in ``cells/tia.spice``,
-so RF/RS = 0.21 and not 0.23.
+costs 2.9 % at tt (Zt = 0.971 RF). RS in the kit's model is 0.49 MOhm at tt, so RF/RS = 0.21.
 
 In the band:
 
@@ -257,8 +255,8 @@ the zero with their product. So the damping is least at fast_hot (0.699,
 with fz at 36 MHz) and most at slow_cold (0.829, with fz at 25 MHz), while
 fn stays within 28.5 to 31.1 MHz. The drawn CF is at the formula's flat
 point at fast_hot (33.7 against 34.6 fF). At the other corners it is above
-it, which trades bandwidth at slow_cold for peaking at fast_hot, as
-``doc/tia-sizing.rst`` describes.
+it, which trades bandwidth at slow_cold for peaking at fast_hot, as the
+note on TIA sizing describes.
 
 The bandwidth here is that of ``sig_out``. The ``ac`` bench reads
 ``outp - outn``, which adds the post-amplifier's own pole: 25.10 MHz at tt

@@ -548,3 +548,30 @@ specification, and both are open.
      - Costs overload recovery (no row).
      - Open, taken up with the DC offset-cancellation loop.
      - ``kick`` prints ``recovery_200n_mv`` and ``recovery_1u_mv``.
+
+Findings of the design note
+---------------------------
+
+The derivations of the design note, set beside the schematic core, showed
+one more case. It has no row of its own and is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``pbias`` is not quiet in the band. The post-amplifier's tails swing
+       with the signal, and ``ibias`` moves by about 620 V per A of
+       photocurrent at 2 MHz with or without ``pbias`` held, most likely
+       through the tail sinks' gate-drain capacitance. ``pbias`` then moves
+       by about 1 kV per A at 2 MHz and reaches the signal PMOS gate
+       through RB, which adds about 0.1 dB to the TIA output's peaking
+       (0.135 against 0.031 dB at tt with ``pbias`` held by 10 uF).
+     - Costs margin on peaking.
+     - Open. A separate mirror for the tails, or a cascode on them, would
+       keep the signal off ``ibias``.
+     - ``make note`` (``sweeps/design_note.txt``, the runs with ``pbias``
+       held).

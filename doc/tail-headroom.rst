@@ -22,6 +22,6 @@ Headroom lost with the wider TIA NMOS
   RF/RS, so it holds over the sheet corners. At 0.65 MOhm (about 0.1 V of
   lift) the ``ac`` bench read 0.156 V of dark tail Vds at slow_cold. A
   review then found that under 1 uA of light the signal side's tail fell to
-  0.086 V there. RS is now 0.45 MOhm (about 0.14 V of lift, 0.19 pA/rtHz of
+  0.086 V there. RS is now 0.45 MOhm as sized, 0.49 MOhm in the kit's model at tt (about 0.14 V of lift, 0.19 pA/rtHz of
   noise), and the rows ``tail_headroom`` (dark) and ``tail_headroom_lit``
   (1 uA) hold the tails.
