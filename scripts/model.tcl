@@ -227,7 +227,6 @@ proc model_main {} {
     if {$error > $fit::tolerance} {
         error [format "the post-amplifier fit misses its own simulation by %.1f %%" [expr {$error * 100}]]
     }
-    dict set parameters post_gain [dict get $post gain]
 
     # Refine both on the front end's own response, the figure the row reads
     set rows {}
@@ -238,14 +237,14 @@ proc model_main {} {
         lappend rows [list [lindex $row 0] [lindex $row 9] [lindex $row 10]]
     }
     set before [fit::front_error $fitted(sig) $post $rows $photodiode]
-    lassign [fit::front_refine $fitted(sig) $post $rows $photodiode {cf co gmp cx} {p1 p2}] fitted(sig) post
+    lassign [fit::front_refine $fitted(sig) $post $rows $photodiode {cf co gmp cx} {gain p1 p2}] fitted(sig) post
     set after [fit::front_error $fitted(sig) $post $rows $photodiode]
     puts [format "model: front end refined, rms error %.2f %% before and %.2f %% after" \
         [expr {$before * 100}] [expr {$after * 100}]]
     dict for {name value} $fitted(sig) {
         dict set parameters sig_$name $value
     }
-    foreach name {z1 p1 p2} {
+    foreach name {gain z1 p1 p2} {
         dict set parameters post_$name [dict get $post $name]
     }
     dict set parameters post_vcm [expr {([dict get $dc outp] + [dict get $dc outn]) / 2}]
