@@ -105,7 +105,9 @@ schematic
   The cell ``tia`` alone between a 1 pF photodiode and a 0.5 pF load, from
   its SPICE netlist with junction areas and estimated wire loads.
 model
-  The Verilog-A model, which is not built yet.
+  The Verilog-A model (``model/vantia.va``), fitted at each corner by the
+  bench ``model`` from the blocks with the core extracted, and simulated in
+  the same run.
 
 Mismatch is drawn with fixed seeds. The offset row gives the sigma of
 outp - outn over 30 samples at tt, and the trim and start-up rows give the
@@ -139,25 +141,69 @@ Typical performance
 
 .. image:: transimpedance.png
 
-Transimpedance of outp - outn against frequency, bench ``ac`` with the core
-extracted, at tt (``signoff sim signoff/vantia.toml ac --corner tt``).
+Transimpedance of outp - outn against frequency at tt: bench ``ac`` with the
+schematic core and with the core extracted, and the model fitted by bench
+``model`` (``make plots``).
 
 .. image:: noise.png
 
-Input-referred noise current of the front end from 1 to 20 MHz, bench
-``noise`` with the core extracted, at tt (``signoff sim signoff/vantia.toml
-noise --corner tt``).
+Input-referred noise current of the front end from 10 kHz to 100 MHz at tt,
+bench ``noise_spectrum`` with the core extracted (``make plots``). The
+specification reads it from 1 to 20 MHz.
 
 .. image:: eye.png
 
 Eye of outp - outn for a 1 uA PRBS7 photocurrent at 25 Mb/s, bench
-``receive`` with the core extracted, at tt (``signoff sim
-signoff/vantia.toml receive --corner tt``).
+``receive`` with the core extracted, at tt (``make plots``).
 
 .. image:: trim.png
 
-outp - outn against trim code, bench ``trim`` with the core extracted, at tt
-(``signoff sim signoff/vantia.toml trim --corner tt``).
+outp - outn against trim code in the dark at tt, on the nominal circuit and
+on mismatch sample 1, bench ``trim_sweep`` with the core extracted (``make
+plots``).
+
+Model
+-----
+
+``model/vantia.va`` is the Verilog-A view of the whole front end, with the
+ports of ``vantia``. You compile it with ``make model`` (OpenVAF) into
+``build/model/vantia.osdi``, load it in ngspice with ``pre_osdi``, and
+instantiate it as an N device with a ``.model`` card of type ``vantia``.
+The bench ``model`` writes the card it fitted at its corner into its run
+folder as ``model_card.spice``. The trim pins are read as fractions of the
+supply, so drive them to 0 V or vdd as on the transistors.
+
+The model is fitted from the blocks with the core extracted at each corner
+and simulated in the same run. The table compares it with the transistors
+in the vantia run (bench ``model``; noise is the highest from 1 to 20 MHz).
+
+==========  ==================  ==================  ================  ================  ==================
+corner      transimpedance      bandwidth           peaking           noise             bandwidth error
+            kOhm, model / tr.   MHz, model / tr.    dB, model / tr.   pA/rtHz, m. / tr.
+==========  ==================  ==================  ================  ================  ==================
+tt          100.02 / 100.02     23.72 / 23.69       0.078 / 0.094     1.259 / 1.278     0.11 %
+ss          99.23 / 99.27       24.15 / 24.09       0.122 / 0.124     1.270 / 1.288     0.25 %
+ff          100.72 / 100.78     23.30 / 23.29       0.055 / 0.065     1.249 / 1.267     0.06 %
+slow_cold   109.98 / 109.99     20.78 / 20.85       0.000 / 0.028     1.104 / 1.109     0.34 %
+fast_hot    88.36 / 88.57       27.15 / 27.11       0.281 / 0.247     1.380 / 1.413     0.13 %
+==========  ==================  ==================  ================  ================  ==================
+
+The model and the transistors disagree on two figures. The model's peaking
+differs by up to 0.034 dB, and at slow_cold it shows none where the
+transistors show 0.028 dB. Its noise is up to 2.3 % low, because the fitted
+spectrum is a sum of white, 1/f and the inverter's voltage noise shaped by
+the fitted TIA. At the nominal circuit the output offset is zero in both,
+so the offset parameter carries an offset only when the model is fitted on
+a mismatch sample.
+
+``make pattern`` runs a PRBS15, once through (32767 bits) at 25 Mb/s and
+1 uA, through the model fitted at each corner, with white input noise at
+the model's density at 20 MHz added from a seeded points file. No bit was
+wrong at any corner, and the eye at the UI centre was 154.6 mV (slow_cold)
+to 160.9 mV (tt) (``sweeps/pattern.txt``). The white noise overstates the
+noise below 20 MHz, where the front end's own density is lower. Under the
+receive bench's PRBS7 without noise, the model's eye at the UI centre is
+2 to 3 % wider than the transistors' at every corner (same record).
 
 Trim
 ----
@@ -226,11 +272,6 @@ misses is among them, and the tia_core run ends SIGNOFF PASS.
    * - Open item
      - Best figure
      - Run
-   * - The Verilog-A model, its fit and the ``model`` bench are not built,
-       so the model's bandwidth row has no figure. A second planted circuit
-       fault, one that moves a figure of the model, comes with the model.
-     - none
-     - vantia run
    * - Transimpedance at the crossings of passives against transistors.
        No res_high_po RF fits both ends of the 85 to 115 kOhm window.
      - 82.2 kOhm at ss, low passives, -40 C, and 118.5 kOhm at ff, high

@@ -76,6 +76,9 @@ fast_hot (ff, 1.89 V, 85 C, passives low).
 | post-amplifier gain | 1.8 to 2.2 | 1.936 / 2.159 | fast_hot / slow_cold | extracted core | vantia run |
 | tail sink Vds, dark | at least 0.15 V | 0.195 V | slow_cold | extracted core | vantia run |
 | tail sink Vds, 1 uA of light | at least 0.1 V | 0.120 V | slow_cold | extracted core | vantia run |
+| model's bandwidth against the transistors' | at most 10 % | 0.34 % | slow_cold | model | vantia run |
+| model's bandwidth | at least 20 MHz | 20.78 MHz | slow_cold | model | vantia run |
+| PRBS15 with noise through the model, wrong bits | no row | 0 | every corner | model | `make pattern` |
 | core alone: transimpedance | 85 to 115 kOhm | 88.51 / 110.01 kOhm | fast_hot / slow_cold | extracted core | core run |
 | core area | | 11468 um2 (91.24 x 125.69 um) | | layout | core run |
 | tia alone: transimpedance at tt | 99 to 101 kOhm | 100.02 kOhm | tt | schematic | vantia run |
@@ -92,7 +95,7 @@ because the post-amplifier, the bias tree and the DAC are not drawn yet.
 
 The post-amplifier gain, both tail rows, the 30-sample trim run, the
 start-up over mismatch, after a brown-out and with a late bias current,
-and the dummy's wander are rows of the project's own, added where a review
+the dummy's wander and the model's bandwidth are rows of the project's own, added where a review
 showed that the specification's rows could pass a broken post-amplifier,
 tail bias or start-up, draw too few mismatch samples, or miss a large
 input's effect on the reference. The crossings of the ranges (for example
@@ -103,22 +106,71 @@ stay are listed in `signoff/pending` and described in `doc/crossings.rst`.
 The start-up cases after a brown-out, with a late bias current and over
 mismatch at one crossing share one cause, described in `doc/startup.rst`.
 
-The Verilog-A model and its bench are not built yet. They stand in
-`signoff/pending`, which CI prints, so the front end's run ends SIGNOFF
-OPEN. The core's own run ends SIGNOFF PASS.
+The front end's run ends SIGNOFF OPEN, because the rows listed in
+`signoff/pending` still miss: the two start-up cases at slow_cold. The
+pending list also holds the crossing misses (the transimpedance, which no
+res_high_po RF can hold at both crossings, the bandwidth at ff with high
+passives and 85 C after three recorded attempts, and the start-up over
+mismatch at one crossing) and the stretch bandwidth. The core's own run
+ends SIGNOFF PASS.
+
+Three planted faults, each a patch in `tests/faults/` that signoff applies
+to a copy, must be caught: the second CF unit of the tia wired to vss
+(caught by `tia_peaking`), a CF unit of the drawn core given to the dummy
+side (caught by the core's LVS), and the PMOS reference sink drawn 20/1
+instead of 40/1 (caught by `model_bandwidth`, the model's bandwidth at
+least 20 MHz, a row of the project's own that comes with this fault).
+
+The datasheet, `doc/datasheet.rst`, gives every row with its minimum,
+typical and maximum over the corners, each marked schematic, extracted or
+model with the run that made it, and includes the design note.
+
+## Model
+
+`model/vantia.va` is a Verilog-A model of the whole front end with the
+ports of `vantia`, written as the circuit's node equations: each TIA's
+input, output and PMOS gate nodes with the inverter's finite gain, RF as two
+halves around its body capacitance, CF, and the post-amplifier's input as
+its load; the post-amplifier's gain with two poles and a zero; the input
+noise current (white, 1/f and the inverter's voltage noise); the output
+offset and the trim DAC's step. `make model` compiles it with OpenVAF into
+`build/model/vantia.osdi`.
+
+The bench `model` (`scripts/model.tcl`, fit in `scripts/fit.tcl`) simulates
+the front end's blocks at its corner with the core extracted, each loaded by
+its real next stage, with a current into each TIA's input and into its
+output. It fits every parameter from those runs (the node equations by
+linear least squares, RF's body capacitance and the load's series RC by a
+simplex, then the closed loop on the front end's own response), simulates
+the model with the fitted card, and prints its figures beside the
+transistors'. The row `model` holds `bandwidth_error_pct` within 10 % at
+every corner. Its peaking differs from the transistors' by up to 0.034 dB
+and its noise is up to 2.3 % low (the datasheet's section Model gives every
+corner).
+
+`make pattern` runs a PRBS15 at 25 Mb/s with the fitted input noise added
+as a seeded points file through the model fitted at each corner, and
+records the wrong bits and the eye in `sweeps/pattern.txt`.
 
 ## Getting started
 
 You need ngspice 45, the SKY130A kit under `$PDK_ROOT`, Magic with the
-kit's tech files, Tcl 8.6 with tcllib, GNU make, and `signoff`, the
+kit's tech files, OpenVAF, Tcl 8.6 with tcllib, GNU make, and `signoff`, the
 project's sign-off tool, which runs Magic, netgen and KLayout for DRC, LVS
 and extraction. `signoff` is installed on the project's machines and is not
 part of this repository. On a fresh machine, run:
 
 ```
 make        # the front end at typical, with its figures printed
-make test   # the Tcl tests, the core's layout, then signoff run on every configuration in signoff/
+make test   # the Tcl tests, the core's layout and the model, then signoff run on every configuration in signoff/
 ```
+
+Records and documents outside CI have targets of their own: `make
+crossings`, `make attempts`, `make note` (the design note's figures),
+`make pattern`, `make plots` (needs gnuplot with its pngcairo terminal, the
+Debian package `gnuplot-nox`), `make plot` (the layout picture, KLayout's
+Python module) and `make datasheet` (the characteristics table from the
+last `make signoff`).
 
 `make test` is the test command that CI calls through `.ci/run`, which also
 installs the Debian packages it needs (`tcl`, `tcllib`, `make`).
@@ -154,7 +206,8 @@ Trim pins take 0 V or vdd, and b4 is the MSB. The bench bias current is
 
 Each bench is a plain ngspice deck in `benches/` that loads a block with its
 next stage and feeds it through a real source impedance, except `trim`,
-`loop` and `noise`, which are Tcl scripts that write and run their own decks.
+`loop`, `noise` and `model`, which are Tcl scripts that write and run their
+own decks.
 
 | bench | what it measures |
 |---|---|
@@ -171,6 +224,8 @@ next stage and feeds it through a real source impedance, except `trim`,
 | `startup_brownout` | settling after the supply returns from a 10 us dip to 0 V, from the operating point, code 0, 1 uA of light |
 | `startup_late_bias` | settling after a bias current that arrives 50 us after the supply, code 0, 1 uA of light |
 | `kick` | the dummy's output and pbias under a 20 uA photocurrent pulse, and the signal TIA's recovery after it |
+| `model` | fits the Verilog-A model from the blocks at the corner and compares it with the transistors (`scripts/model.tcl`) |
+| `noise_spectrum`, `trim_sweep` | the noise spectrum from 10 kHz to 100 MHz and outp - outn over every trim code, for the datasheet's plots (no row) |
 | `starter_op` | the self-biased starter inverter, kept as the reason for the current bias (`make starter`) |
 
 The trim search sets codes with `alter` on the trim-pin sources and `op`,
@@ -184,9 +239,10 @@ measures the first code again at the end.
 |---|---|
 | `cells/` | one block a file |
 | `benches/` | ngspice decks; `receive_source.spice` is generated by `scripts/prbs.tcl` |
-| `scripts/` | Tcl: trim search, bench measurements, loop-break netlists, the core's netlist writer |
+| `scripts/` | Tcl: trim search, bench measurements, loop-break netlists, the core's netlist writer, the model fit, the records and plots |
+| `model/` | `vantia.va`, the Verilog-A model |
 | `layout/` | `tia_core.tcl`, the Magic script of the drawn core (`make layout` builds it into `build/layout/`); `plot.py` renders it for the docs (`make plot`, KLayout's Python module) |
 | `signoff/` | `vantia.toml` and `tia_core.toml`, the locked limits files they include, `pending` |
 | `tests/` | Tcl tests (`tclsh tests/run.tcl`), inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `sweeps/` | runs outside CI: `crossings.toml` and the record `crossings.txt` that `make crossings` writes; the attempts at the crossing misses as patches in `attempts/` and the record `attempts.txt` that `make attempts` writes |
-| `doc/` | design review, design notes and the layout plot |
+| `sweeps/` | runs outside CI: `crossings.toml` and the record `crossings.txt` that `make crossings` writes; the attempts at the crossing misses as patches in `attempts/` and the record `attempts.txt` that `make attempts` writes; `design_note.txt` (`make note`) and `pattern.txt` (`make pattern`) |
+| `doc/` | datasheet and its generated `characteristics.rst`, design note, design review, failure notes, the plots (`make plots`, `make plot`) |
