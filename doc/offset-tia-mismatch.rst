@@ -20,6 +20,8 @@ Fix
   slow_cold than it saved in offset. The ``offset`` bench read 3.96 mV at
   tt with these sizes. After later changes to the bias tree and the level
   shift redrew the samples, and the NMOS was split into eight 10/0.6
-  fingers for the drawn core, the last ``signoff run`` reads 4.03 mV, and
-  the trim leaves at most 0.47 mV over 30 samples at each corner
-  (``trim``).
+  fingers for the drawn core, the last ``signoff run`` reads 5.42 mV, and
+  the trim leaves at most 0.51 mV over 30 samples at each corner
+  (``trim``). The 30-sample figure moves with every change of the netlist
+  that redraws the samples: over 100 samples the sigma is 4.80 mV at tt
+  (``signoff sim signoff/vantia.toml offset --corner tt --samples 100``).

@@ -38,8 +38,8 @@ PMOS coupling node under light
   of input noise instead of 0.20.
 
 With both fixes the last ``signoff run`` (with the core extracted) reads
-1.06 to 3.26 us over the five corners at code 0 (``startup``), and at most
-4.79 us (ff) over 10 mismatch samples at each corner (row
+1.08 to 3.06 us over the five corners at code 0 (``startup``), and at most
+4.31 us (ff) over 10 mismatch samples at each corner (row
 ``startup_mismatch``).
 
 Open cases

@@ -31,5 +31,6 @@ Peaking at fast_hot
   and the peaking at fast_hot traded against each other through CF alone,
   and the device sizes barely moved that balance. CF was tuned again for
   the drawn core (see the note on the drawn core). With the core extracted,
-  ``ac`` gives 20.6 MHz at slow_cold and 0.45 dB at fast_hot (``signoff run
-  signoff/vantia.toml``).
+  ``ac`` gives 20.8 MHz at slow_cold and 0.25 dB at fast_hot (``signoff run
+  signoff/vantia.toml``), with CF units of 3.02 um after the post-amplifier's
+  padding MIM came off (see the note on the crossings).
