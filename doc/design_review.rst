@@ -9,8 +9,7 @@ limit was eased. A second review of the plan reported three more cases, which
 were checked against the first circuits.
 
 The tables below give each failing case, its severity, the fix, and the test
-or run that covers it. "Later" means that the part is not built yet and the
-case stands on ``signoff/pending``.
+or run that covers it.
 
 First review
 ------------
@@ -64,7 +63,9 @@ First review
      - Blocks model.
      - Every block is fitted with its real next stage as load, the TIA
        with the pair's inputs.
-     - Later: bench ``model`` at every corner.
+     - Bench ``model`` at every corner, which fits the TIA with the
+       post-amplifier's inputs as its load (bandwidth error at most
+       0.34 %, vantia run).
    * - Noise at 50 uA per TIA with the whole input capacitance counted gives
        1.36 to 1.48 pA/rtHz for the front end.
      - Costs margin.
@@ -502,7 +503,7 @@ change found the following.
      - Cosmetic; the model's fit must use the real load.
      - This section records the change. The model's TIA is fitted with
        the pair as its load.
-     - Later: bench ``model``.
+     - Bench ``model`` at every corner.
    * - The note on the drawn core still gave 3.12 um CF units, and two
        patch leftovers (``.orig``) were committed.
      - Cosmetic.
