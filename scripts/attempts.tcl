@@ -22,10 +22,11 @@ set figures {
 set bandwidth {ac ff_highrc_hot ac slow_cold ac fast_hot}
 set peaking {ac ss_lowrc_hot ac slow_cold ac fast_hot}
 set gain {ac ss_lowrc_hot ac slow_cold ac ss_cold_1v89}
+set transimpedance {ac ss_lowrc_cold ac ff_highrc_hot ac tt}
 set current {supply tt noise tt tia_supply tt}
 
 set attempts [list \
-    baseline {} [concat $bandwidth {ac ss_lowrc_hot ac ss_cold_1v89} $current] \
+    baseline {} [concat $bandwidth {ac ss_lowrc_hot ac ss_cold_1v89 ac ss_lowrc_cold ac tt} $current] \
     bandwidth_cf_step_current bandwidth_cf_step_current.patch [concat $bandwidth $current] \
     bandwidth_nmos_short bandwidth_nmos_short.patch $bandwidth \
     bandwidth_light_postamp_input bandwidth_light_postamp_input.patch [concat $bandwidth {ac ss_lowrc_hot}] \
@@ -34,7 +35,10 @@ set attempts [list \
     peaking_light_postamp_input peaking_light_postamp_input.patch $peaking \
     gain_ratio gain_ratio.patch $gain \
     gain_pair_current gain_pair_current.patch [concat $gain {supply tt noise tt}] \
-    gain_degeneration gain_degeneration.patch $gain]
+    gain_degeneration gain_degeneration.patch $gain \
+    transimpedance_rf_2p85 transimpedance_rf_2p85.patch $transimpedance \
+    transimpedance_rf_5p73 transimpedance_rf_5p73.patch $transimpedance \
+    transimpedance_rf_mixed transimpedance_rf_mixed.patch $transimpedance]
 
 # Keep only the attempts named on the command line, if any
 if {[llength $argv] > 0} {

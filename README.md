@@ -106,13 +106,22 @@ stay are listed in `signoff/pending` and described in `doc/crossings.rst`.
 The start-up cases after a brown-out, with a late bias current and over
 mismatch at one crossing share one cause, described in `doc/startup.rst`.
 
-The front end's run ends SIGNOFF OPEN, because the rows listed in
-`signoff/pending` still miss: the two start-up cases at slow_cold. The
-pending list also holds the crossing misses (the transimpedance, which no
-res_high_po RF can hold at both crossings, the bandwidth at ff with high
-passives and 85 C after three recorded attempts, and the start-up over
-mismatch at one crossing) and the stretch bandwidth. The core's own run
-ends SIGNOFF PASS.
+The front end's run ends SIGNOFF OPEN. Every row of the specification is
+met in CI, the model's included, and `signoff/pending` holds three kinds of
+item:
+
+- out of reach after analysis and three recorded attempts, each with its
+  best figure: the transimpedance at two crossings (no res_high_po RF fits
+  both ends of the window, `doc/crossings.rst`) and the bandwidth at ff
+  with high passives and 85 C (18.6 MHz, `make attempts`);
+- the stretch bandwidth (20.83 MHz against 25 MHz at slow_cold);
+- the start-up cases that wait for the start-up redesign, which comes
+  next: the rows of the project's own after a brown-out and with a late
+  bias current, which miss at slow_cold, and the start-up over mismatch at
+  one crossing. Their shared cause and the rejected forms are in
+  `doc/startup.rst`.
+
+The core's own run ends SIGNOFF PASS.
 
 Three planted faults, each a patch in `tests/faults/` that signoff applies
 to a copy, must be caught: the second CF unit of the tia wired to vss
