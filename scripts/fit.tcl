@@ -250,14 +250,20 @@ proc fit::tia_complete {points extras rounds} {
 proc fit::closed_loop_error {parameters points extra} {
     set sum 0.0
     foreach point $points {
-        lassign $point frequency into_input into_output vin vgate vout
-        set output [expr {[fit::abs $into_output] > 0}]
-        set solved [fit::tia_solve $parameters $frequency [expr {1.0 - $output}] $output $extra]
-        set error [expr {[fit::abs [fit::sub [lindex $solved 2] $vout]] / [fit::abs $vout]}]
+        lassign [fit::point_error $parameters $point $extra] error output
         set weight [expr {$output ? 0.1 : 1.0}]
         set sum [expr {$sum + $weight * $error * $error}]
     }
     return [expr {sqrt($sum / [llength $points])}]
+}
+
+# Relative error of vout at one point against the bench's drive, and
+# whether the point drives the output
+proc fit::point_error {parameters point extra} {
+    lassign $point frequency into_input into_output vin vgate vout
+    set output [expr {[fit::abs $into_output] > 0}]
+    set solved [fit::tia_solve $parameters $frequency [expr {1.0 - $output}] $output $extra]
+    return [list [expr {[fit::abs [fit::sub [lindex $solved 2] $vout]] / [fit::abs $vout]}] $output]
 }
 
 # Nelder-Mead on the logarithms of the named parameters, on the closed-loop
@@ -460,13 +466,7 @@ proc fit::tia_solve {parameters frequency into_input into_output extra} {
 proc fit::tia_error {parameters points extra} {
     set worst 0.0
     foreach point $points {
-        lassign $point frequency into_input into_output vin vgate vout
-        set output [expr {[fit::abs $into_output] > 0}]
-        set solved [fit::tia_solve $parameters $frequency [expr {1.0 - $output}] $output $extra]
-        set error [expr {[fit::abs [fit::sub [lindex $solved 2] $vout]] / [fit::abs $vout]}]
-        if {$error > $worst} {
-            set worst $error
-        }
+        set worst [expr {max($worst, [lindex [fit::point_error $parameters $point $extra] 0])}]
     }
     return $worst
 }

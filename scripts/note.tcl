@@ -1,15 +1,7 @@
-# Figures of doc/design_note.rst: the signal TIA's operating point, its
-# transimpedance against the finite-gain formula, and a CF sweep against the
-# two-pole formula. Runs outside CI with make note and writes every figure to
-# sweeps/design_note.txt.
-#
-# Every run is signoff sim ... --schematic, one at a time. The operating point
-# bench (benches/tia_op.sp) is not a bench of signoff/vantia.toml, so the
-# script writes a configuration that includes it, build/note/note.toml. The
-# CF sweep edits XCF1 and XCF2 in a copy of the tree (build/note/cf), whose
-# core netlist is then written again with scripts/coregen.tcl. A second copy
-# (build/note/quiet) holds pbias with 10 uF to vdd at both ends of the sweep
-# and the drawn side, to show the bias tree's part in the response.
+# Design note figures
+
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval note {
     variable pi [expr {acos(-1)}]
@@ -107,33 +99,6 @@ proc note::ladder_grounded {n} {
 
 # Complex numbers as {re im}
 
-proc note::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc note::csub {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc note::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc note::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} {
-        error "division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc note::cabs {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
 
 # The model
 
@@ -320,15 +285,15 @@ proc note::zt_at {f m hz} {
     set jcgd [list 0 [expr {$w * $cgd}]]
 
     # v(gp) = a v(in) + b v(out)
-    set a [cdiv $jcc $y_gp]
-    set b [cdiv $jcgd $y_gp]
+    set a [fit::div $jcc $y_gp]
+    set b [fit::div $jcgd $y_gp]
     set one {1 0}
-    set m11 [cadd [cadd $y_in $y_f] [cmul $jcc [csub $one $a]]]
-    set m12 [csub [list [expr {-[lindex $y_f 0]}] [expr {-[lindex $y_f 1]}]] [cmul $jcc $b]]
-    set m21 [csub [cadd [list $gmn 0] [cmul [list $gmp 0] $a]] [cadd $y_f [cmul $jcgd $a]]]
-    set m22 [cadd [cadd [cmul [list $gmp 0] $b] [cadd $y_out $y_f]] [cmul $jcgd [csub $one $b]]]
-    set det [csub [cmul $m11 $m22] [cmul $m12 $m21]]
-    return [cabs [cdiv $m21 $det]]
+    set m11 [fit::add [fit::add $y_in $y_f] [fit::mul $jcc [fit::sub $one $a]]]
+    set m12 [fit::sub [list [expr {-[lindex $y_f 0]}] [expr {-[lindex $y_f 1]}]] [fit::mul $jcc $b]]
+    set m21 [fit::sub [fit::add [list $gmn 0] [fit::mul [list $gmp 0] $a]] [fit::add $y_f [fit::mul $jcgd $a]]]
+    set m22 [fit::add [fit::add [fit::mul [list $gmp 0] $b] [fit::add $y_out $y_f]] [fit::mul $jcgd [fit::sub $one $b]]]
+    set det [fit::sub [fit::mul $m11 $m22] [fit::mul $m12 $m21]]
+    return [fit::abs [fit::div $m21 $det]]
 }
 
 # Peaking and -3 dB frequency of zt_at over its 10 kHz value, read as the
@@ -385,21 +350,6 @@ proc note::derive {f n_rf n_rs n_rb} {
 
 # Trees and runs
 
-proc note::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc note::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # The unit side of CF as drawn in the tia's netlist
 proc note::cf_side {text} {
@@ -467,7 +417,7 @@ proc note::copy_tree {root dir} {
         file copy [file join $root $folder] [file join $dir $folder]
     }
     file mkdir [file join $dir build note]
-    write_file [file join $dir build note note.toml] [config_text]
+    deck::write [file join $dir build note note.toml] [config_text]
 }
 
 # Run one bench at one corner in dir and return the figures of its log
@@ -493,7 +443,7 @@ proc note::simulate {dir config bench corner names} {
         error "$what: signoff names no run folder:\n$output"
     }
     set log [file join $dir $folder $bench $corner run.log]
-    return [parse_figures [read_file $log] $names $what]
+    return [parse_figures [deck::read $log] $names $what]
 }
 
 # Sides run with pbias held: both ends of the sweep and the drawn one
@@ -524,7 +474,7 @@ proc note::main {root} {
     set start [clock milliseconds]
     cd $root
 
-    set tia [read_file [file join $root cells tia.spice]]
+    set tia [deck::read [file join $root cells tia.spice]]
     set n_rf [segments $tia RF]
     set n_rs [segments $tia RS]
     set n_rb [segments $tia RB]
@@ -539,7 +489,7 @@ proc note::main {root} {
 
     set scratch [file join $root build note]
     file mkdir $scratch
-    write_file [file join $scratch note.toml] [config_text]
+    deck::write [file join $scratch note.toml] [config_text]
     set config build/note/note.toml
 
     # The corners, on the tree as it stands
@@ -554,14 +504,14 @@ proc note::main {root} {
     set tree [file join $scratch cf]
     say "copying the tree to build/note/cf"
     copy_tree $root $tree
-    set core [read_file [file join $root cells tia_core.spice]]
+    set core [deck::read [file join $root cells tia_core.spice]]
     exec tclsh [file join $tree scripts coregen.tcl]
-    if {[read_file [file join $tree cells tia_core.spice]] ne $core} {
+    if {[deck::read [file join $tree cells tia_core.spice]] ne $core} {
         error "cells/tia_core.spice differs from what scripts/coregen.tcl writes from cells/tia.spice"
     }
     set swept [dict create]
     foreach s $sides {
-        write_file [file join $tree cells tia.spice] [set_cf_side $tia $s]
+        deck::write [file join $tree cells tia.spice] [set_cf_side $tia $s]
         exec tclsh [file join $tree scripts coregen.tcl]
         foreach corner $sweep_corners {
             set op [simulate $tree $config tia_op $corner $op_names]
@@ -574,10 +524,10 @@ proc note::main {root} {
     say "copying the tree to build/note/quiet"
     copy_tree $root $tree
     set bias [file join $tree cells bias.spice]
-    write_file $bias [hold_pbias [read_file $bias]]
+    deck::write $bias [hold_pbias [deck::read $bias]]
     set quiet [dict create]
     foreach s [quiet_sides $sides $side] {
-        write_file [file join $tree cells tia.spice] [set_cf_side $tia $s]
+        deck::write [file join $tree cells tia.spice] [set_cf_side $tia $s]
         exec tclsh [file join $tree scripts coregen.tcl]
         foreach corner $sweep_corners {
             set op [simulate $tree $config tia_op $corner $op_names]
@@ -774,7 +724,7 @@ proc note::write_record {path n_rf n_rs n_rb side at_corner swept quiet seconds}
     }
 
     lappend out "" [format "# %d runs in %.0f s of wall time" $total $seconds]
-    write_file $path [join $out \n]\n
+    deck::write $path [join $out \n]\n
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -23,12 +23,12 @@ proc two_node {gm go gi gf ci co cf hz} {
     set yi [list $gi [expr {$w * $ci}]]
     set yo [list $go [expr {$w * $co}]]
     set yf [list $gf [expr {$w * $cf}]]
-    set m11 [note::cadd $yi $yf]
+    set m11 [fit::add $yi $yf]
     set m12 [list [expr {-[lindex $yf 0]}] [expr {-[lindex $yf 1]}]]
-    set m21 [note::csub [list $gm 0] $yf]
-    set m22 [note::cadd $yo $yf]
-    set det [note::csub [note::cmul $m11 $m22] [note::cmul $m12 $m21]]
-    return [note::cabs [note::cdiv $m21 $det]]
+    set m21 [fit::sub [list $gm 0] $yf]
+    set m22 [fit::add $yo $yf]
+    set det [fit::sub [fit::mul $m11 $m22] [fit::mul $m12 $m21]]
+    return [fit::abs [fit::div $m21 $det]]
 }
 
 case "note: reads the figures that tia_op prints and skips ngspice's own lines" {
@@ -76,8 +76,8 @@ case "note: the two-pole coefficients give the node equations' response" {
     set two [note::twopole $gm $go $gi $gf $ci $co $cf 0]
     foreach hz {1e4 3e6 3e7 1e8} {
         set s [expr {2 * acos(-1) * $hz}]
-        set num [note::cabs [list [expr {$gm - $gf}] [expr {-$s * $cf}]]]
-        set den [note::cabs [list [expr {[dict get $two d0] - [dict get $two d2] * $s * $s}] [expr {[dict get $two d1] * $s}]]]
+        set num [fit::abs [list [expr {$gm - $gf}] [expr {-$s * $cf}]]]
+        set den [fit::abs [list [expr {[dict get $two d0] - [dict get $two d2] * $s * $s}] [expr {[dict get $two d1] * $s}]]]
         set want [two_node $gm $go $gi $gf $ci $co $cf $hz]
         expect_near [expr {$num / $den / $want}] 1 1e-9
     }
