@@ -6,7 +6,7 @@ leaves a small transimpedance error, and CF puts a zero in its loop that
 damps the peaking of the loop's two poles. Both are derived below and set
 beside simulation. Every figure quoted comes from
 ``sweeps/design_note.txt``, which ``make note`` (``scripts/note.tcl``)
-writes. The last run made 38 simulations, one at a time, in 49 s of wall
+writes. The last run made 38 simulations, one at a time, in 56 s of wall
 time.
 
 Every run is ``signoff sim ... --schematic``. The core is therefore the
