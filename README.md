@@ -187,9 +187,11 @@ installs the Debian packages it needs (`tcl`, `tcllib`, `make`).
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 82 s on an 8-core machine from a clean clone with the
+`.ci/run` took 159 s on an 8-core machine from a clean clone with the
 shared lock beside it and the packages already installed, the core's layout
-and both sign-off runs included. It has not been timed on 2 cores.
+and both sign-off runs included. In that run the front end's
+spec rows took 84 s and its two faults 34 s. It has not been timed on 2
+cores.
 
 While you design, run one bench at one corner:
 
