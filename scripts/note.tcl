@@ -1,4 +1,16 @@
-# Design note figures
+# Figures of doc/design_note.rst: the signal TIA's operating point, its
+# transimpedance against the finite-gain formula, and a CF sweep against the
+# two-pole formula. Runs outside CI with make note and writes every figure to
+# sweeps/design_note.txt. Complex arithmetic and file access come from
+# fit.tcl and deck.tcl.
+#
+# Every run is signoff sim ... --schematic, one at a time. The operating point
+# bench (benches/tia_op.sp) is not a bench of signoff/vantia.toml, so the
+# script writes a configuration that includes it, build/note/note.toml. The
+# CF sweep edits XCF1 and XCF2 in a copy of the tree (build/note/cf), whose
+# core netlist is then written again with scripts/coregen.tcl. A second copy
+# (build/note/quiet) holds pbias with 10 uF to vdd at both ends of the sweep
+# and the drawn side, to show the bias tree's part in the response.
 
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] fit.tcl]
@@ -96,9 +108,6 @@ proc note::ladder_between {n} {
 proc note::ladder_grounded {n} {
     return [expr {1.0 / (2.0 * $n) + ($n - 1.0) * (2.0 * $n - 1.0) / (6.0 * $n * $n)}]
 }
-
-# Complex numbers as {re im}
-
 
 # The model
 
@@ -349,7 +358,6 @@ proc note::derive {f n_rf n_rs n_rb} {
 }
 
 # Trees and runs
-
 
 # The unit side of CF as drawn in the tia's netlist
 proc note::cf_side {text} {
