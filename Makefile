@@ -7,8 +7,9 @@ SIM := signoff sim signoff/vantia.toml
 
 all: frontend
 
-# Run the front end at typical and print its figures
-frontend:
+# Run the front end at typical and print its figures; each row line gives
+# the figure with its unit and limit
+frontend: layout
 	@for bench in ac noise supply offset receive; do \
 		$(SIM) $$bench --corner tt || exit 1; \
 	done
@@ -50,6 +51,12 @@ signoff: layout model
 
 # Write the characteristics table from the tables of the last make signoff
 datasheet:
+	@for table in build/signoff/vantia/spec/values.csv build/signoff/tia_core/spec/values.csv; do \
+		if [ ! -f $$table ]; then \
+			echo "datasheet: $$table is missing; run make signoff (or make test) first" >&2; \
+			exit 1; \
+		fi; \
+	done
 	tclsh scripts/characteristics.tcl doc/characteristics.rst signoff/pending \
 		signoff/vantia.toml build/signoff/vantia/spec/values.csv \
 		signoff/tia_core.toml build/signoff/tia_core/spec/values.csv
