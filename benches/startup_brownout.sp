@@ -7,8 +7,7 @@ startup_brownout: front end, supply dip to 0 V for 10 us with 1 uA of photocurre
 
 * fall in 1 us, hold 0 V for 10 us, ramp back in 1 us to full supply at 13 us
 * The run starts from the operating point at full supply, which is where a
-* normal power-up ends, with the timer's capacitor charged to the supply.
-* The bias current collapses and returns with the supply.
+* normal power-up ends. The bias current collapses and returns with the supply.
 Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 2u 0 12u 0 13u {vdd})
 Ibias vdd ibias dc 10u pwl(0 10u 1u 10u 2u 0 12u 0 13u 10u)
 Rbias vdd ibias 10Meg
@@ -19,10 +18,8 @@ Iph 0 in dc 1u
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn x1.sig_out x1.ref_out x1.xbias.tmr
+save outp outn x1.sig_out x1.ref_out
 tran 5n 33u 0 5n
-* read the timer as the supply returns
-meas tran timer_v find v(x1.xbias.tmr) at=12u
 let vdiff = v(outp)-v(outn)
 let sig_out = v(x1.sig_out)
 let ref_out = v(x1.ref_out)

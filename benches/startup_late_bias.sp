@@ -17,10 +17,8 @@ Iph 0 in dc 1u
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn x1.sig_out x1.ref_out x1.xbias.tmr
+save outp outn x1.sig_out x1.ref_out
 tran 5n 71u 0 5n
-* read the timer as the bias current arrives
-meas tran timer_v find v(x1.xbias.tmr) at=50u
 let vdiff = v(outp)-v(outn)
 let sig_out = v(x1.sig_out)
 let ref_out = v(x1.ref_out)

@@ -31,110 +31,87 @@ XMNF pbias ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.
 * below the pole at pbias
 XCPB pdrain vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-* DAC reference, about 74 nA into 16 units, an LSB of 4.6 nA at tt
-* eighteen 0.5/0.35 PMOS in series act as one long device but keep the
-* short-channel terms of XMPD, so the LSB stays within 13 % of
-* typical over the corners (4.2 to 5.2 nA), where a single long PMOS moves 2:1.
-* Resize them with XMPD.
-XMPN1 sn1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN2 sn2 pbias sn1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN3 sn3 pbias sn2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN4 sn4 pbias sn3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN5 sn5 pbias sn4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN6 sn6 pbias sn5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN7 sn7 pbias sn6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN8 sn8 pbias sn7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN9 sn9 pbias sn8 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN10 sn10 pbias sn9 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN11 sn11 pbias sn10 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN12 sn12 pbias sn11 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN13 sn13 pbias sn12 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN14 sn14 pbias sn13 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN15 sn15 pbias sn14 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN16 sn16 pbias sn15 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN17 sn17 pbias sn16 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPN18 nbias pbias sn17 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* DAC reference feed, about 1 uA
+* taken from the NMOS mirror, not from pbias, because XMPD's 2.1 um2 would
+* add 5 % of current sigma to the LSB at slow_cold. Two 8/1 in series make a
+* 4/1 beside XMR's 40/1 with 16 um2 for matching.
+XMNS1 sn ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS2 pf ibias sn vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:1 PMOS mirror, long and in strong inversion for a low gm/I
+XMFD pf pf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFF nbias pf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nbias start-up
-* The 74 nA feed alone takes 15 to 20 us to charge the unit gates after
-* power-up. A regulator drives nbias to its final level and holds it there
-* while the drains of the off DAC groups, which float up at power-up,
-* discharge and pull it down. A timer then turns the regulator off for good.
-* It is proportional because a comparator and switch overshoot by tens of
-* millivolts here, which the nbias diode needs several microseconds to remove.
-
-* load, twice the feed
-* the feed's own 0.5/0.35 device, so the ratio holds at every corner
-XMSL1 sl1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL2 sl2 pbias sl1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL3 sl3 pbias sl2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL4 sl4 pbias sl3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL5 sl5 pbias sl4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL6 sl6 pbias sl5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL7 sl7 pbias sl6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL8 sl8 pbias sl7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSL9 det pbias sl8 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* detector, equal to the load at the final nbias
-* five 1.7/1 devices stay within 1 % of the units from ss to ff, where a
-* single 8.5/1 device moves 9 %
-XMSD1 det nbias vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMSD2 det nbias vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMSD3 det nbias vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMSD4 det nbias vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XMSD5 det nbias vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-
-* mirror into nbias
-* 1:10, so 1.1 to 1.6 uA while nbias is far below its final level
-XMSQ det det nbias vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSH vdd det nbias vss sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
-
-* timer
-* tens of nA into 125 fF turn the regulator off a few microseconds after
-* power-up, once nbias has landed (startup_brownout prints the timer's level).
-* L = 16 fires it early enough at ff that the regulator's landing error
-* under mismatch decays within the start-up time, and late enough at
-* slow_cold that nbias has landed.
-XMST tmr pbias vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCST tmr vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-* holds det at vss, and with it XMSQ and XMSH off, in normal operation
-XMSK det tmr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* nbias diode, 16 trimdac units
-XMB1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB7 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB9 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB10 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB11 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB12 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB13 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB14 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB15 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMB16 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* nbias diode, 48 fingers of 2/1
+* The feed's 1 uA at 25 times a unit's current density charges the unit
+* gates within about a microsecond. A 2 um finger keeps the unit current
+* within 5 % of typical over process, where a single wide device moves it
+* 10 %, and 96 um2 keep the diode's current sigma near 1 %.
+XMD1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD7 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD9 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD10 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD11 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD12 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD13 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD14 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD15 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD16 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD17 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD18 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD19 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD20 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD21 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD22 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD23 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD24 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD25 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD26 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD27 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD28 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD29 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD30 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD31 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD32 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD33 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD34 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD35 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD36 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD37 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD38 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD39 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD40 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD41 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD42 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD43 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD44 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD45 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD46 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD47 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD48 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pedestal, 16 trimdac units, balanced by code 16
-XPED1 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED2 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED3 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED4 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED5 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED6 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED7 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED8 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED9 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED10 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED11 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED12 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED13 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED14 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED15 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPED16 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED1 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED2 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED3 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED4 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED5 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED6 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED7 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED8 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED9 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED10 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED11 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED12 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED13 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED14 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED15 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPED16 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * estimated wire loads
 CWPB pbias vss 20f
