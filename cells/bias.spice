@@ -41,11 +41,11 @@ XMNS2 pf ibias sn vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 p
 XMFD pf pf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFF nbias pf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nbias diode, 48 fingers of 2/1
+* nbias diode, 46 fingers of 2/1
 * The feed's 1 uA at 25 times a unit's current density charges the unit
 * gates within about a microsecond. A 2 um finger keeps the unit current
 * within 5 % of typical over process, where a single wide device moves it
-* 10 %, and 96 um2 keep the diode's current sigma near 1 %.
+* 10 %, and 92 um2 keep the diode's current sigma near 1 %.
 XMD1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,8 +92,6 @@ XMD43 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.5
 XMD44 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD45 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD46 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD47 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD48 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pedestal, 16 trimdac units, balanced by code 16
 XPED1 ped nbias vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=5 ad=0.348 as=0.348 pd=2.98 ps=2.98
