@@ -95,9 +95,17 @@ echo "smallest_step_lsb = $&smallest_step_lsb"
 set nfets = ( xmr xmns1 xmns2 )
 set pfets = ( xmfd xmff )
 let fingers = 46
-let sigma = vector(6)
-let lsb_moved = vector(6)
-let own = vector(48)
+let nfet_count = 0
+foreach dev $nfets
+  let nfet_count = nfet_count + 1
+end
+let single_count = nfet_count
+foreach dev $pfets
+  let single_count = single_count + 1
+end
+let sigma = vector(single_count + 1)
+let lsb_moved = vector(single_count + 1)
+let own = vector(fingers)
 let ends = vector(3)
 
 * threshold sigma of each device from the kit's matching model
@@ -120,7 +128,7 @@ foreach dev $pfets
 end
 let w = @m.x1.xbias.xmd1.msky130_fd_pr__nfet_01v8[w]*1e6
 let l = @m.x1.xbias.xmd1.msky130_fd_pr__nfet_01v8[l]*1e6
-let sigma[5] = avtn*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)/sqrt(w*l*fingers)
+let sigma[single_count] = avtn*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)/sqrt(w*l*fingers)
 
 * check the finger count against the feed current, at code 0
 foreach pin etrim0 etrim1 etrim2 etrim3 etrim4
@@ -147,13 +155,12 @@ end
 * LSB with each device's threshold moved by 1 mV on top of its own
 let device = 0
 foreach model $nfets $pfets xmd
-  if device < 3
+  if device < nfet_count
     set delvto = "@m.x1.xbias.{$model}.msky130_fd_pr__nfet_01v8[delvto]"
-  end
-  if device > 2
+  else
     set delvto = "@m.x1.xbias.{$model}.msky130_fd_pr__pfet_01v8[delvto]"
   end
-  if device < 5
+  if device < single_count
     let own[0] = $delvto
     let moved = own[0] + 1e-3
     alter $delvto = $&moved
@@ -177,7 +184,7 @@ foreach model $nfets $pfets xmd
   end
   setplot $sweep
   let lsb_moved[device] = (ends[1]-ends[0])/31*1000
-  if device < 5
+  if device < single_count
     let restore = own[0]
     alter $delvto = $&restore
   else
@@ -205,7 +212,7 @@ echo "reference_sigma_pct = $&reference_sigma_pct"
 * move every device to that point and read the reach
 let device = 0
 foreach model $nfets $pfets
-  if device < 3
+  if device < nfet_count
     set delvto = "@m.x1.xbias.{$model}.msky130_fd_pr__nfet_01v8[delvto]"
   else
     set delvto = "@m.x1.xbias.{$model}.msky130_fd_pr__pfet_01v8[delvto]"
@@ -218,7 +225,7 @@ let finger = 0
 while finger < fingers
   let finger = finger + 1
   set delvto = "@m.x1.xbias.xmd{$&finger}.msky130_fd_pr__nfet_01v8[delvto]"
-  let moved = $delvto + shift[5]
+  let moved = $delvto + shift[single_count]
   alter $delvto = $&moved
 end
 let index = 0
