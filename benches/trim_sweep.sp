@@ -105,7 +105,8 @@ foreach dev $pfets
 end
 let sigma = vector(single_count + 1)
 let lsb_moved = vector(single_count + 1)
-let own = vector(fingers)
+* one spare entry, because ngspice will not index a vector of length 1
+let own = vector(fingers + 1)
 let ends = vector(3)
 
 * threshold sigma of each device from the kit's matching model
