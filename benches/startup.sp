@@ -16,8 +16,15 @@ Iph 0 in dc 1u
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn x1.sig_out x1.ref_out
+save outp outn x1.sig_out x1.ref_out x1.nbias
 tran 5n 12u 0 5n
+
+* last time nbias comes up through 1 mV under its level at the end of the run
+meas tran nbias_end find v(x1.nbias) at=12u
+let nbias_band = nbias_end - 1m
+meas tran nbias_in_band when v(x1.nbias)=nbias_band cross=last
+let nbias_land_us = (nbias_in_band - 1u)*1e6
+echo "nbias_land_us = $&nbias_land_us"
 let vdiff = v(outp)-v(outn)
 let sig_out = v(x1.sig_out)
 let ref_out = v(x1.ref_out)

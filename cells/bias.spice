@@ -33,8 +33,8 @@ XCPB pdrain vdd sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * DAC reference feed, about 1 uA
 * taken from the NMOS mirror, not from pbias, because XMPD's 2.1 um2 would
-* add 5 % of current sigma to the LSB at slow_cold. Two 8/1 in series make a
-* 4/1 beside XMR's 40/1 with 16 um2 for matching.
+* raise the LSB's sigma from 2.9 to 6.4 % at slow_cold. Two 8/1 in series
+* make a 4/1 beside XMR's 40/1 with 16 um2 for matching.
 XMNS1 sn ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNS2 pf ibias sn vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 PMOS mirror, long and in strong inversion for a low gm/I
@@ -42,10 +42,10 @@ XMFD pf pf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8
 XMFF nbias pf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nbias diode, 46 fingers of 2/1
-* The feed's 1 uA at 25 times a unit's current density charges the unit
-* gates within about a microsecond. A 2 um finger keeps the unit current
-* within 5 % of typical over process, where a single wide device moves it
-* 10 %, and 92 um2 keep the diode's current sigma near 1 %.
+* The feed's 1 uA at about 12 times a unit's current density lands nbias
+* about a microsecond after power-up. A 2 um finger keeps the LSB within
+* 6 % of typical over process, where a single wide device moves it 14 %,
+* and 92 um2 keep the diode's share of the LSB sigma near 1 %.
 XMD1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

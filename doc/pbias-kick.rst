@@ -26,6 +26,9 @@ edges. Each figure is the largest distance from the value at 2 us.
        carries (row ``pbias_kick``, at most 2 mV)
    * - ``pbias_kick_mv``
      - ``pbias`` from 2 to 30 us
+   * - ``nbias_wander_mv``
+     - ``nbias`` from 1 us after each edge, the part that the DAC reference
+       carries into the pedestal and the trim current
 
 You run it at one corner with
 ``signoff sim signoff/vantia.toml kick --corner tt``. The limit of 2 mV at
@@ -68,8 +71,8 @@ follows:
   diode.
 * XMPD now runs at about 0.3 V of Vsd instead of 1 V, so it is 7/0.3
   instead of 5/0.3. This keeps ``pbias`` within 2.1 mV of the plain diode's
-  at every corner, and the TIA PMOS, the DAC feed, the regulator's load and
-  the timer, which all take their gates from ``pbias``, keep their currents.
+  at every corner, so the TIA PMOS, which take their gates from ``pbias``,
+  keep their currents.
 
 The follower's 10 uA is the only current added.
 
@@ -102,8 +105,44 @@ RB CC and barely reaches the dummy's gate.
 
 The change was run with ``ac``, ``noise``, ``supply``, ``loop`` and the
 start-up benches in the same ``signoff run``. It adds 10 uA to the supply
-(374.4 uA at tt). It also moved the start-up over mismatch at ff, which
-led to a faster start-up timer (see the note on start-up).
+(374.4 uA at tt).
+
+The start-up redesign (see the note on start-up) later gave ``nbias`` a
+diode with about 13 times the former conductance. Part of the wander above
+had come through ``nbias``, whose pedestal drains on the signal input are
+kicked by the input's swing. ``nbias`` now comes back within 0.034 to
+0.045 mV by 1 us after each edge (``nbias_wander_mv``), and
+``ref_wander_mv`` reads 0.036 to 0.109 mV over the five corners (``signoff
+sim signoff/vantia.toml kick --corner C``).
+
+Loop stability
+--------------
+
+The follower loop is a feedback amplifier with two poles, at the drain of
+XMPD (the 1 pF MIM) and at ``pbias``. The ``pbias_loop`` bench
+(``scripts/pbias_loop.tcl``) breaks it at the source of XMPF, which it
+moves from ``pbias`` onto a net of its own, and reads the return ratio by
+Tian's double injection with the front end in place at code 16, as the
+TIA's ``loop`` bench does. ``scripts/margin.tcl`` reads the margin, and the
+row ``pbias_stability`` holds it at 60 degrees or more at every corner.
+
+==========  ==============  ===============
+corner      margin (deg)    crossover (MHz)
+==========  ==============  ===============
+tt          91.27           17.30
+ss          91.12           17.02
+ff          91.45           17.57
+slow_cold   90.60           18.00
+fast_hot    95.98           16.75
+==========  ==============  ===============
+
+The figures are from ``signoff sim signoff/vantia.toml pbias_loop --corner
+C``. At fast_hot, where XMPD keeps only about 25 mV over its vdsat, the loop
+gain is 8.2 at low frequency, falls through 1 at 16.75 MHz, and its phase
+stays within -90 degrees up to about 30 MHz. The dominant pole sits near 2 MHz
+and the second well above the crossover, so the margin holds where the
+loop's gain is lowest. The crossings (``signoff sim sweeps/crossings.toml
+pbias_loop --corner C``) read 90.29 to 94.71 degrees.
 
 Open cases
 ----------

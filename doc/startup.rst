@@ -1,145 +1,216 @@
 Start-up under light
 ====================
 
-The ``startup`` bench ramps the supply in 1 us with 1 uA of photocurrent and
-a trim code away from 16 (first 12, now 0), and the front end must settle
-within 1 mV in 5 us.
+The front end must settle within 5 us of every start. Each start-up bench
+runs it at code 0 with 1 uA of photocurrent and the bench's source
+impedances, and ``scripts/settle.tcl`` reads the time after the event until
+outp - outn stays within 1 mV of the operating point. Code 0 is the far end
+from the pedestal, where the DAC reference carries the pedestal alone.
 
-DAC reference too slow
-  The nbias node carries the gates of 63 unit devices (about 6 pF) and is fed
-  with about 64 nA, so it needed 15 to 20 us to charge. The trim current and the
-  pedestal lagged, and the end of the run did not agree with the operating
-  point.
+=====================  ================================================  ====================
+bench                  event                                             settling counted from
+=====================  ================================================  ====================
+``startup``            supply ramp of 1 us, bias current with it         1 us
+``startup_brownout``   from the operating point, supply down to 0 V in   13 us
+                       1 us, 10 us at 0 V, back in 1 us
+``startup_late_bias``  supply ramp of 1 us, bias current ramped in 1 us  51 us
+                       from 50 us, only the source's 10 MOhm before
+``startup_slow_ramp``  supply ramp of 100 us, bias current with it       100 us
+=====================  ================================================  ====================
 
-  First fix: a helper pushed about 0.8 uA into nbias until a detector on
-  nbias took its current, then held it off. A review found that it turned
-  off late at the ends of the trim range. At code 31 nbias overshot by
-  38 mV, the units carried 2.8 times their final current for a while, and
-  the bench read 5.8 us. At code 0 the drains of the 31 off DAC units float
-  up during power-up and, once nbias has landed, pull 20 to 30 mV off it as
-  they discharge. The bench at code 12 hid both.
-
-  Fix: the helper is a proportional regulator. A stack of the feed's own
-  PMOS sets a load at twice the feed current, five detector devices on nbias
-  compare against it, and a 1:10 NMOS mirror pushes ten times the difference
-  into nbias, so nbias lands within about 1 mV without overshoot and is held
-  there through the drain discharge. A timer (a long PMOS charging a 125 fF
-  MIM) then shorts the regulator's gate node to vss for good, so nothing
-  depends on the detector ratio in operation. The bench now runs at code 0.
-
-PMOS coupling node under light
-  With the photocurrent present before the supply, the signal TIA's input
-  sits near 0.5 V while the supply is still 0 V, so its coupling capacitor
-  starts charged about 0.35 V away from its final state. With 0.4 MOhm of
-  bias resistor it discharged with a time constant near 1 us at slow_cold,
-  and the bench read 5.76 us there.
-
-  Fix: the bias resistor is 0.25 MOhm (tau 0.32 us at tt), for 0.26 pA/rtHz
-  of input noise instead of 0.20.
-
-With both fixes the last ``signoff run`` (with the core extracted) reads
-1.08 to 3.06 us over the five corners at code 0 (``startup``), and at most
-4.31 us (ff) over 10 mismatch samples at each corner (row
-``startup_mismatch``).
-
-Open cases
-----------
-
-Three start-up cases still miss the 5 us limit, and they share one cause.
-The DAC reference feeds about 74 nA into nbias, which carries about 6 pF of
-unit gates, so nbias cannot land in time on its own feed. The regulator
-lands it, and a one-shot timer then turns the regulator off for good. The
-timer is a patch over that cause. Whenever it fires before nbias has
-landed, or is still charged when a new start begins, the front end falls
-back to the 74 nA feed. The three cases stand on ``signoff/pending``.
-
-Mismatch at a crossing
-  Mismatch moves the level where the regulator lands by a few millivolts.
-  The error stays on nbias until the timer fires and then decays through
-  the nbias diode. ``make crossings`` finds 3 of 10 samples over 5 us at ff
-  with high passives and 85 C, the worst at 6.23 us
-  (``sweeps/crossings.txt``).
-
-Brown-out
-  The ``startup_brownout`` bench starts from the operating point at full
-  supply, which is where a normal power-up ends, with the timer's capacitor
-  charged. The supply falls to 0 V in 1 us, stays there for 10 us and ramps
-  back in 1 us, and the bias current falls and returns with it. The
-  settling time is counted from the end of the return ramp. As the supply
-  falls, the drain junction of XMST discharges the capacitor only down to
-  a few hundred millivolts, so the timer fires early after the supply
-  returns, before nbias has landed. The bench prints the capacitor's
-  voltage at the start of the return ramp as ``timer_v``.
-
-Late bias current
-  The ``startup_late_bias`` bench ramps the supply in 1 us and starts the
-  1 us ramp of the bias current 50 us later. Until then the bias source's
-  10 MOhm leakage alone feeds the bias tree, and the timer runs on it. The
-  settling time is counted from the end of the bias ramp, and ``timer_v``
-  is read as the bias ramp starts.
-
-Both benches keep the code, the photocurrent and the source impedances of
-the ``startup`` bench, and ``scripts/settle.tcl`` measures them with the
-same 1 mV band, taking the file stem and the end of the event from the
-bench's post line. The 10 us dip and the 50 us delay are the slowest cases
-that the second review found. Each is a row of its own
-(``startup_brownout`` and ``startup_late_bias``, at most 5 us at every
-corner).
-
-The table gives each bench at each corner from the last ``signoff run
-signoff/vantia.toml`` (core extracted, bias tree, DAC and post-amplifier
-as schematics).
-
-=========  ==================  =================  ==================  =================
-corner     brown-out timer_v   brown-out settle   late bias timer_v   late bias settle
-=========  ==================  =================  ==================  =================
-tt         0.481 V             5.12 us            0.124 V             1.34 us
-ss         0.481 V             4.67 us            0.176 V             1.19 us
-ff         0.480 V             5.77 us            0.093 V             1.52 us
-slow_cold  0.635 V             7.71 us            0.589 V             8.95 us
-fast_hot   0.316 V             1.07 us            0.122 V             0.89 us
-=========  ==================  =================  ==================  =================
-
-The brown-out misses at tt, ff and slow_cold, and the late bias at
-slow_cold. After a brown-out the capacitor holds about 0.48 V (0.64 V at
-slow_cold) as the supply returns, so the timer fires within a few hundred
-nanoseconds. Before the bias current arrives it charges to 0.59 V at
-slow_cold, against at most 0.18 V at the other corners.
-
-The timer's PMOS is 0.42/16. At 0.42/20 the regulator's landing error
-under mismatch outlasted the 5 us limit at ff (5.15 us on sample 8 of row
-``startup_mismatch``, ``signoff sim signoff/vantia.toml startup --corner
-ff --samples 10`` with the buffered pbias), while the late bias met its
-row at slow_cold by 0.04 us and the brown-out missed only at slow_cold. At
-0.42/16 the row ``startup_mismatch`` reads at most 4.31 us (ff, sample 8),
-and at 0.42/14 the landing at slow_cold starts to be cut short (4.32 us on
-one sample). The binding row is held, and the two open cases, which share
-the timer's cause, get worse.
-
-You can run one bench at one corner, for example
+Each bench has a row of at most 5 us at every corner (``startup``,
+``startup_brownout``, ``startup_late_bias``, ``startup_slow_ramp``), and
+``startup_mismatch`` holds ``startup`` over 10 mismatch samples at each
+corner. You can run one bench at one corner, for example
 ``signoff sim signoff/vantia.toml startup_late_bias --corner slow_cold``.
-ngspice takes about 5 s for the brown-out (33 us simulated) and 10 s for
-the late bias (71 us simulated) at one corner.
+
+DAC reference
+-------------
+
+The trim DAC and the pedestal are unit NMOS sinks whose gates all sit on
+``nbias``. Their reference is a diode on ``nbias`` fed with about 1 uA.
+
+=========================  ==============================  =====================================
+device                     size                            job
+=========================  ==============================  =====================================
+unit (XU1 to XU31, XPED)   1.2/5                           one LSB, about 5.2 nA at tt
+nbias diode (XMD1 to 46)   46 fingers of 2/1 in parallel   sets nbias from the feed
+feed sinks (XMNS1, 2)      8/1, two in series              1 uA from the bench current's XMR
+feed mirror (XMFD, XMFF)   4/10 each                       turns the sink into a source
+=========================  ==============================  =====================================
+
+The units keep their 1:1 ratio with the pedestal, so code 16 still balances
+it. The diode runs at about 12 times a unit's current density, so the feed
+lands ``nbias`` within 1 mV 1.0 to 1.2 us after the 1 us supply ramp
+(``nbias_land_us`` of ``startup`` over the five corners). Its conductance is
+about 13 times that of the former 16-unit diode, which also holds the DAC's
+drain kicks down. No timer or regulator is left.
+
+Cause
+~~~~~
+
+Every start-up case that stayed open came from ``nbias``. It carried the
+gates of 79 units of 1.2/10 (about 6 pF) and was fed with about 74 nA
+through a 16-unit diode. A 1.2/10 unit charges its own gate (about 49 fF
+through 0.47 V) on its own 4.7 nA in about 5 us, and a diode of unit
+geometry at the unit's current density can do no better, so the node took
+15 to 20 us. A regulator landed ``nbias`` early and a one-shot timer then
+turned it off. The timer failed whenever it was still charged at a new
+start or fired before ``nbias`` had landed. ``signoff run
+signoff/vantia.toml`` on the tree of commit da9a9af read 7.71 us at
+slow_cold after a brown-out and 8.95 us at slow_cold with the late bias
+current, and ``make crossings`` read 5.53 us on one of 10 mismatch samples
+at ff with high passives and 85 C.
+
+Fix
+~~~
+
+The fix works on the gate charge over the current at both ends of the node.
+
+* The unit is 1.2/5, half the area of 1.2/10. The kit's matching model
+  gives it a threshold sigma of 1.62 mV, which is a current sigma of 4.5 %
+  at the units' gm/I at slow_cold (about 28 per volt, the deepest weak
+  inversion of the corners). That is under the 5 % that keeps the carry to
+  code 16 monotonic (0.28 LSB of sigma over 31 units). A 1.2/4 unit would
+  reach 5.0 %.
+* The diode is 46 fingers of 2/1, which pass the feed's 1 uA at about 12
+  times a unit's current density. A finger 2 um wide stays in a model bin
+  close to the unit's, so the LSB moves by -5 and +6 % from tt at ss and ff,
+  where a single 92/1 device moves it by -13 and +14 % (``diode_wide``
+  below).
+* The feed comes from the NMOS mirror of the bench current, not from
+  ``pbias``. XMPD's 2.1 um2 would raise the LSB's sigma from 2.9 to 6.4 %
+  at slow_cold (``feed_from_pbias`` below). The feed sinks have 16 um2 and
+  the PMOS pair runs in strong inversion at a low gm/I.
+
+The supply current rises from 374.4 to 376.2 uA at tt (``signoff sim
+signoff/vantia.toml supply --corner tt``).
+
+Trim reach
+~~~~~~~~~~
+
+The trim must reach at least 5.4 mV each way at the TIA outputs at the
+lowest LSB, at every corner and crossing. A shorter diode moves the LSB over
+the corners and has more threshold mismatch than 16 units did, so the
+``trim_sweep`` bench prints the reach with both in it:
+
+=======================  ==========================================================
+figure                   meaning
+=======================  ==========================================================
+``lsb_mv``               (code 31 - code 0)/31 at ref_out - sig_out
+``reach_mv``             the lesser of 15 LSB up and 16 LSB down from code 16
+``reference_sigma_pct``  LSB sigma from the threshold mismatch of XMR, XMNS1,
+                         XMNS2, XMFD, XMFF and the diode, from the kit's matching
+                         model and each device's simulated sensitivity
+``reach_3sigma_mv``      the reach with those devices moved to the point of their
+                         3-sigma ellipse that lowers the LSB most (row
+                         ``trim_reach``, at least 5.4 mV)
+``smallest_step_lsb``    smallest step of outp - outn from one code to the next
+                         (row ``dac_monotonic``, at least 0 over 30 samples at
+                         slow_cold)
+=======================  ==========================================================
+
+The bench checks the diode's finger count against the feed current and
+stops if they disagree. Each figure below is from ``signoff sim
+signoff/vantia.toml trim_sweep --corner C --samples 0``, or ``signoff sim
+sweeps/crossings.toml trim_sweep --corner C --samples 0`` at a crossing.
+
+==============  ===========  ===========  =========  ====================
+corner          LSB (mV)     reach (mV)   sigma (%)  reach, 3 sigma (mV)
+==============  ===========  ===========  =========  ====================
+tt              0.540        8.10         2.37       7.54
+ss              0.511        7.66         2.37       7.14
+ff              0.570        8.54         2.37       7.96
+slow_cold       0.545        8.17         2.89       7.49
+fast_hot        0.529        7.93         2.04       7.46
+ss_cold_1v89    0.556        8.34         2.88       7.65
+ff_hot_1v71     0.521        7.81         2.05       7.35
+ss_lowrc_cold   0.411        6.17         2.89       5.66
+ss_lowrc_hot    0.467        7.01         2.05       6.59
+ff_highrc_cold  0.606        9.09         2.88       8.34
+ff_highrc_hot   0.703        10.54        2.04       9.91
+==============  ===========  ===========  =========  ====================
+
+The binding case is ss with low passives at -40 C, where RF is lowest
+(82.2 kOhm in ``make crossings``), and the diode's finger count is chosen to
+hold it there with about 5 % to spare. Over 30 samples at slow_cold the smallest step is 0.50 LSB
+(``signoff sim signoff/vantia.toml trim_sweep --corner slow_cold``).
+
+The larger LSB widens the residual after trim. The row ``trim`` reads at
+most 0.563 mV and ``trim_30`` at most 0.665 mV (tt), against 1 mV, while the
+stretch row ``trim_stretch`` (0.5 mV) now misses on 4 of its 50 searches
+(``signoff sim signoff/vantia.toml trim``). A 5-bit DAC cannot hold both
+the stretch and the reach at the crossing, because RF spreads by 1.34
+between ss with low passives at -40 C and slow_cold. The untrimmed offset
+sigma is 5.01 mV (``signoff sim signoff/vantia.toml offset``).
 
 Rejected forms
---------------
+~~~~~~~~~~~~~~
 
-A buffered diode, in which the diode's drain drives an NMOS follower onto
-nbias with a MIM from the drain to vdd, lands nbias exactly and rides out
-a brown-out, but fails fast supply ramps. The follower drives nbias past
-its final level, the diode pulls its drain to ground, and the drain then
-recovers only on the 74 nA feed. A PMOS limit on the follower's current
-did not stop this. In weak inversion the follower's bias cannot both keep
-the loop stable and let the drain recover before nbias falls.
+Each form is a patch in ``sweeps/dac_reference/`` against this tree. You run
+one by applying it to a copy (``patch -p1 < sweeps/dac_reference/NAME.patch``
+in a tree from ``git archive HEAD``, with ``make layout``) and running the
+bench named in the table there.
 
-A regulator whose load stack and detectors had four times the area, to
-cut the landing error, lost the 2:1 ratio between load and feed and
-settled more slowly than the present one.
+===================  ====================================================  =====================================================
+patch                figures                                               run in the patched copy
+===================  ====================================================  =====================================================
+``diode_unit``       16 units of 1.2/5 as the diode at 80 nA: ``startup``  ``signoff sim signoff/vantia.toml startup_brownout
+                     does not settle within its 12 us run (tt and          --corner C`` and ``startup --corner C``
+                     slow_cold), ``startup_brownout`` reads 6.82 us at
+                     tt and 8.82 us at slow_cold
+``diode_wide``       one 92/1 diode: LSB -13 % at ss and +14 % at ff       ``signoff sim signoff/vantia.toml trim_sweep --corner
+                     against tt, ``reach_3sigma_mv`` 5.00 mV at ss with    C --samples 0``, and ``sweeps/crossings.toml`` at the
+                     low passives and -40 C                                crossing
+``diode_narrow``     46 fingers of 1.2/1: LSB +17 % at slow_cold and       as for ``diode_wide``
+                     -9 % at fast_hot against tt
+``feed_from_pbias``  1 uA from ``pbias`` through five 4.6/0.35 PMOS:       as for ``diode_wide``
+                     ``reference_sigma_pct`` 6.38 % at slow_cold against
+                     2.89 %
+===================  ====================================================  =====================================================
 
-Both forms were tried on scratch copies of the ``startup`` deck that are
-not kept, so no figures are given for them here. Both keep the 74 nA feed
-and the 6 pF of gates, and only change the helper around them.
+A diode of unit geometry at the unit's density cannot land ``nbias`` within
+the limit even with the smaller unit. The wide diode sits in another model
+bin than the unit and misses the reach at the crossing. The narrow fingers
+track process but not temperature, and would push the LSB at slow_cold
+toward the trim row's limit. The feed from ``pbias`` carries XMPD's
+mismatch into the LSB. The ``diode_unit`` copy's feed sinks are small, so
+its ``reference_sigma_pct`` (9.3 % at tt) is not a figure of that form.
 
-The start-up will be redesigned at that cause after the specification
-stands. Until then the cells stay as they are and the three cases stay
-open.
+Results
+-------
+
+``nbias`` lands 1.0 to 1.2 us after the ramp, and the rest of each
+``startup`` figure is the TIA's PMOS coupling node, which settles through
+its bias resistor (note below). ``startup_slow_ramp`` reads 0 because the front end
+has settled by the end of the ramp. Each figure is from ``signoff sim
+signoff/vantia.toml BENCH --corner C``, and the mismatch column gives the
+worst of 10 samples.
+
+=========  =======  ===========  ==========  =========  ==========
+corner     startup  10 samples   brown-out   late bias  slow ramp
+=========  =======  ===========  ==========  =========  ==========
+tt         2.48     2.51         2.43        1.33       0
+ss         2.39     2.42         2.33        1.31       0
+ff         2.56     2.59         2.52        1.36       0
+slow_cold  3.47     3.52         3.40        1.82       0
+fast_hot   1.56     1.62         1.53        1.00       0
+=========  =======  ===========  ==========  =========  ==========
+
+All figures are in us. At the crossings (``signoff sim sweeps/crossings.toml
+BENCH --corner C``) the worst are 3.66 us over 10 samples at ff with high
+passives and -40 C, 3.57 us after a brown-out at the same crossing, 1.63 us
+with the late bias current and 0 for the slow ramp.
+
+PMOS coupling node under light
+------------------------------
+
+With the photocurrent present before the supply, the signal TIA's input
+sits near 0.5 V while the supply is still 0 V, so its coupling capacitor
+starts charged about 0.35 V away from its final state. With 0.4 MOhm of
+bias resistor it discharged with a time constant near 1 us at slow_cold,
+and the bench read 5.76 us there.
+
+The bias resistor is 0.25 MOhm (tau 0.32 us at tt), for 0.26 pA/rtHz of
+input noise instead of 0.20. This node now sets the start-up time at every
+corner.
