@@ -112,18 +112,18 @@ let ends = vector(3)
 * threshold sigma of each device from the kit's matching model
 let device = 0
 foreach dev $nfets
-  set w = "@m.x1.xbias.{$dev}.msky130_fd_pr__nfet_01v8[w]"
-  set l = "@m.x1.xbias.{$dev}.msky130_fd_pr__nfet_01v8[l]"
-  let w = $w*1e6
-  let l = $l*1e6
+  set width = "@m.x1.xbias.{$dev}.msky130_fd_pr__nfet_01v8[w]"
+  set length = "@m.x1.xbias.{$dev}.msky130_fd_pr__nfet_01v8[l]"
+  let w = $width*1e6
+  let l = $length*1e6
   let sigma[device] = avtn*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)/sqrt(w*l)
   let device = device + 1
 end
 foreach dev $pfets
-  set w = "@m.x1.xbias.{$dev}.msky130_fd_pr__pfet_01v8[w]"
-  set l = "@m.x1.xbias.{$dev}.msky130_fd_pr__pfet_01v8[l]"
-  let w = $w*1e6
-  let l = $l*1e6
+  set width = "@m.x1.xbias.{$dev}.msky130_fd_pr__pfet_01v8[w]"
+  set length = "@m.x1.xbias.{$dev}.msky130_fd_pr__pfet_01v8[l]"
+  let w = $width*1e6
+  let l = $length*1e6
   let sigma[device] = avtp/sqrt(w*l)
   let device = device + 1
 end

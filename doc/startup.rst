@@ -133,8 +133,11 @@ ff_highrc_hot   0.703        10.54        2.04       9.91
 
 The binding case is ss with low passives at -40 C, where RF is lowest
 (82.2 kOhm in ``make crossings``), and the diode's finger count is chosen to
-hold it there with about 5 % to spare. Over 30 samples at slow_cold the smallest step is 0.50 LSB
-(``signoff sim signoff/vantia.toml trim_sweep --corner slow_cold``).
+hold it there with about 5 % to spare. Over 30 samples at slow_cold the
+smallest step is 0.50 LSB, and ``lsb_mv`` has a sigma of 2.5 %, which also
+holds the units' own mismatch, against the 2.9 % that the bench computes
+for the reference (``signoff sim signoff/vantia.toml trim_sweep --corner
+slow_cold``).
 
 The larger LSB widens the residual after trim. The row ``trim`` reads at
 most 0.563 mV and ``trim_30`` at most 0.665 mV (tt), against 1 mV, while the
