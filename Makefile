@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/vantia.toml
 
-.PHONY: all frontend test unit core layout model plot plots datasheet signoff crossings note attempts pattern starter clean
+.PHONY: all frontend test unit core layout model model-cards plot plots datasheet signoff crossings note attempts pattern starter clean
 
 all: frontend
 
@@ -33,6 +33,10 @@ layout:
 model:
 	mkdir -p build/model
 	openvaf model/vantia.va -o build/model/vantia.osdi
+
+# Fit the model at every corner and write one card a corner into model/cards
+model-cards: layout model
+	tclsh model/cards.tcl
 
 # Render the built core for the docs
 plot: layout

@@ -329,6 +329,46 @@ proc measure::phase_margin {rows} {
     error [format "|T| never falls through 1 between %.6g and %.6g Hz" [lindex $points 0 0] [lindex $points end 0]]
 }
 
+# Recovery
+
+# Time from start until column 1 of rows {time value} stays within band of
+# level. A waveform that ends outside the band has not recovered and fails.
+proc measure::recovery_time {rows start level band} {
+    check_rising $rows "time"
+    if {$band <= 0} {
+        error "the band must be positive"
+    }
+    if {[lindex $rows end 0] <= $start} {
+        error [format "the waveform ends at %.6g s, before %.6g s" [lindex $rows end 0] $start]
+    }
+    if {abs([lindex $rows end 1] - $level) > $band} {
+        error [format "the waveform ends %.6g from its level, outside the band of %.6g" \
+            [expr {[lindex $rows end 1] - $level}] $band]
+    }
+
+    # find the last sample outside the band
+    set outside -1
+    for {set i [expr {[llength $rows] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $rows $i 0] < $start} break
+        if {abs([lindex $rows $i 1] - $level) > $band} {
+            set outside $i
+            break
+        }
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+
+    # interpolate to the band's edge
+    lassign [lindex $rows $outside] t0 v0
+    lassign [lindex $rows [expr {$outside + 1}]] t1 v1
+    set d0 [expr {$v0 - $level}]
+    set d1 [expr {$v1 - $level}]
+    set edge [expr {$d0 > 0 ? $band : -$band}]
+    set settled [expr {$t0 + ($t1 - $t0) * ($d0 - $edge) / ($d0 - $d1)}]
+    return [expr {max(0.0, $settled - $start)}]
+}
+
 # Start-up
 
 # startup.txt: time, vdiff, sig_out, ref_out under "time vdiff sig_out ref_out".

@@ -1,8 +1,8 @@
 # Figures of doc/design_note.rst: the signal TIA's operating point, its
 # transimpedance against the finite-gain formula, and a CF sweep against the
 # two-pole formula. Runs outside CI with make note and writes every figure to
-# sweeps/design_note.txt. Complex arithmetic and file access come from
-# fit.tcl and deck.tcl.
+# sweeps/design_note.txt. Complex arithmetic comes from the model's
+# model/fit.tcl and file access from deck.tcl.
 #
 # Every run is signoff sim ... --schematic, one at a time. The operating point
 # bench (benches/tia_op.sp) is not a bench of signoff/vantia.toml, so the
@@ -13,7 +13,7 @@
 # and the drawn side, to show the bias tree's part in the response.
 
 source [file join [file dirname [info script]] deck.tcl]
-source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model fit.tcl]
 
 namespace eval note {
     variable pi [expr {acos(-1)}]
@@ -421,7 +421,7 @@ deck = \"benches/tia_op.sp\"\n"
 proc note::copy_tree {root dir} {
     file delete -force $dir
     file mkdir $dir
-    foreach folder {cells benches scripts signoff tests} {
+    foreach folder {cells benches scripts model signoff tests} {
         file copy [file join $root $folder] [file join $dir $folder]
     }
     file mkdir [file join $dir build note]

@@ -5,7 +5,7 @@ cd $root
 source [file join $root scripts measure.tcl]
 source [file join $root scripts prbs.tcl]
 source [file join $root scripts deck.tcl]
-source [file join $root scripts model.tcl]
+source [file join $root model model.tcl]
 
 set corners {tt ss ff slow_cold fast_hot}
 set record sweeps/pattern.txt
@@ -20,6 +20,15 @@ set seed 15
 # The noise is sampled every nanosecond, which is also the edge time, so
 # the grid carries the edges exactly and the noise up to 500 MHz.
 set grid 1e-9
+
+# Overload: PRBS7 eight times through with 50 bits (2 us) of 20 uA from bit
+# 400, sliced from 3 us after the burst, which the model bench's recovery
+# stays under at every corner
+set overload_repeats 8
+set overload_first 400
+set overload_bits 50
+set overload_current 20e-6
+set overload_recovery_bits 75
 
 # Take the figures of one signoff sim line "BENCH CORNER: name=value, ..."
 proc pattern_figures {output bench corner} {
@@ -45,31 +54,61 @@ proc pattern_sim {bench corner} {
     return [pattern_figures $output $bench $corner]
 }
 
-# Photocurrent of the pattern at time t, with 1 ns edges from each bit boundary
-proc pattern_level {bits t0 ui edge high t} {
+# Photocurrent of the pattern at time t, with 1 ns edges from each bit
+# boundary, from the current of each bit
+proc pattern_level {levels t0 ui edge t} {
     set k [expr {int(floor(($t - $t0) / $ui))}]
     if {$k < 0} {
         return 0.0
     }
-    set bit [expr {$k < [llength $bits] ? [lindex $bits $k] : 0}]
-    set before [expr {$k == 0 ? 0 : ($k - 1 < [llength $bits] ? [lindex $bits [expr {$k - 1}]] : 0)}]
+    set level [expr {$k < [llength $levels] ? [lindex $levels $k] : 0.0}]
+    set before [expr {$k == 0 ? 0.0 : ($k - 1 < [llength $levels] ? [lindex $levels [expr {$k - 1}]] : 0.0)}]
     set into [expr {$t - $t0 - $k * $ui}]
-    if {$into >= $edge || $bit == $before} {
-        return [expr {$bit * $high}]
+    if {$into >= $edge || $level == $before} {
+        return $level
     }
-    return [expr {($before + ($bit - $before) * $into / $edge) * $high}]
+    return [expr {$before + ($level - $before) * $into / $edge}]
+}
+
+# Currents of the bits, 1 uA for a one, with an overload burst of count
+# bits from first if count is not zero
+proc pattern_levels {bits {first 0} {count 0} {current 0.0}} {
+    set levels {}
+    set k 0
+    foreach bit $bits {
+        if {$k >= $first && $k < $first + $count} {
+            lappend levels $current
+        } else {
+            lappend levels [expr {$bit * 1e-6}]
+        }
+        incr k
+    }
+    return $levels
+}
+
+# Wrong bits from bit first to the end, sliced at the UI centre
+proc pattern_errors {rows bits t0 ui first} {
+    global threshold
+    set errors 0
+    for {set k $first} {$k < [llength $bits]} {incr k} {
+        set value [measure::interpolate $rows 1 [expr {$t0 + ($k + 0.5) * $ui}]]
+        if {($value > $threshold) != [lindex $bits $k]} {
+            incr errors
+        }
+    }
+    return $errors
 }
 
 # Write the source's points: pattern plus white noise of the given density
 # (A/rtHz), Gaussian by Box-Muller from a seeded generator. A PWL of a
 # million points in the deck costs ngspice time that grows with its square,
 # so the points go to a file that an XSPICE filesource reads in order.
-proc pattern_source {path bits density seed} {
+proc pattern_source {path levels density seed} {
     global grid
     set t0 [expr {$prbs::idle * 1e-9}]
     set ui [expr {$prbs::ui * 1e-9}]
     set edge [expr {$prbs::edge * 1e-9}]
-    set stop [expr {$t0 + ([llength $bits] + 2) * $ui}]
+    set stop [expr {$t0 + ([llength $levels] + 2) * $ui}]
     set sigma [expr {$density * sqrt(0.5 / $grid)}]
     expr {srand($seed)}
     set channel [open $path w]
@@ -80,13 +119,13 @@ proc pattern_source {path bits density seed} {
         if {$sigma > 0} {
             set noise [expr {$sigma * sqrt(-2 * log(1 - rand())) * cos(2 * acos(-1) * rand())}]
         }
-        puts $channel [format "%.12g %.6g" $t [expr {[pattern_level $bits $t0 $ui $edge 1e-6 $t] + $noise}]]
+        puts $channel [format "%.12g %.6g" $t [expr {[pattern_level $levels $t0 $ui $edge $t] + $noise}]]
     }
     close $channel
     return $stop
 }
 
-proc pattern_deck {dir osdi stop} {
+proc pattern_deck {dir osdi stop corner vectors} {
     set text "pattern: fitted model under a long photocurrent pattern\n"
     append text ".control\npre_osdi $osdi\n.endc\n"
     append text ".include [file join $dir header.spice]\n.include [file join $dir model_card.spice]\n"
@@ -95,9 +134,9 @@ proc pattern_deck {dir osdi stop} {
     append text ".model points filesource (file=\"[file join $dir source.txt]\" amploffset=\[0\] amplscale=\[1\]"
     append text " timeoffset=0 timescale=1 timerelative=false amplstep=false)\n"
     append text "Gph 0 in photo 0 1\n"
-    append text [model_bench "N1 in outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vantia_fit\n"]
-    append text ".control\nset wr_singlescale\nset wr_vecnames\nsave outp outn\n"
-    append text "tran 1n $stop 0 1n\nlet vdiff = v(outp)-v(outn)\nwrdata pattern.txt vdiff\n.endc\n.end\n"
+    append text [model_bench "N1 in outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 vantia_$corner\n"]
+    append text ".control\nset wr_singlescale\nset wr_vecnames\nsave outp outn vdd\n"
+    append text "tran 1n $stop 0 1n\nlet vdiff = v(outp)-v(outn)\nwrdata pattern.txt $vectors\n.endc\n.end\n"
     deck::write [file join $dir pattern.sp] $text
 }
 
@@ -126,6 +165,8 @@ puts $handle "# The Verilog-A model, fitted at each corner by the bench model (c
 puts $handle "# PRBS$length once through ($count bits) at 25 Mb/s, 1 uA, code 16, with white input noise at"
 puts $handle "# the model's density at 20 MHz added from a points file read as a PWL (seed $seed plus the corner's index)."
 puts $handle "# The same model under the receive bench's PRBS7 without noise is set beside the transistors."
+puts $handle "# PRBS7 $overload_repeats times through with the same noise and $overload_bits bits of [expr {round($overload_current * 1e6)}] uA from bit $overload_first checks"
+puts $handle "# that the model's outputs stay within the rails and that it recovers."
 set start [clock seconds]
 set failed 0
 
@@ -155,12 +196,28 @@ foreach corner $corners {
                 prbs$length [prbs::lfsr $length $count] $density] {
             puts "pattern: $name through the model at $corner"
             flush stdout
-            set stop [pattern_source [file join $dir source.txt] $bits $noise_density \
+            set stop [pattern_source [file join $dir source.txt] [pattern_levels $bits] $noise_density \
                 [expr {$seed + [lsearch $corners $corner]}]]
-            pattern_deck $dir $osdi $stop
+            pattern_deck $dir $osdi $stop $corner vdiff
             deck::ngspice $dir [file join $dir pattern.sp]
             set result($name) [pattern_measure $dir $bits]
         }
+
+        # PRBS7 with noise and an overload burst, sliced after its recovery
+        puts "pattern: overload burst through the model at $corner"
+        flush stdout
+        set bits [prbs::lfsr 7 [expr {127 * $overload_repeats}]]
+        set stop [pattern_source [file join $dir source.txt] \
+            [pattern_levels $bits $overload_first $overload_bits $overload_current] $density \
+            [expr {$seed + [lsearch $corners $corner]}]]
+        pattern_deck $dir $osdi $stop $corner "vdiff v(outp) v(outn) v(vdd)"
+        deck::ngspice $dir [file join $dir pattern.sp]
+        set rows [measure::read_table [file join $dir pattern.txt] {time vdiff v(outp) v(outn) v(vdd)} 1000]
+        set t0 [expr {$prbs::idle * 1e-9}]
+        set ui [expr {$prbs::ui * 1e-9}]
+        set after [expr {$overload_first + $overload_bits + $overload_recovery_bits}]
+        set overload_errors [pattern_errors $rows $bits $t0 $ui $after]
+        set overload_margin [model_rail_margin $rows]
 
         lassign $result(prbs7) - latency7 centre7 delayed7
         lassign $result(prbs$length) errors latency centre delayed
@@ -174,6 +231,12 @@ foreach corner $corners {
         puts $handle [format "prbs7 without noise: model eye %.1f / %.1f mV, latency %.2f ns; transistors %.1f / %.1f mV, latency %.2f ns" \
             [expr {$centre7 * 1e3}] [expr {$delayed7 * 1e3}] [expr {$latency7 * 1e9}] \
             [dict get $receive eye_centre_mv] [dict get $receive eye_delayed_mv] [dict get $receive latency_ns]]
+        puts $handle [format "prbs7 with noise and %d bits of %.0f uA from bit %d: %d wrong bits of %d from %d bits after the burst; outputs at least %.1f uV inside the rails" \
+            $overload_bits [expr {$overload_current * 1e6}] $overload_first $overload_errors \
+            [expr {[llength $bits] - $after}] $overload_recovery_bits [expr {$overload_margin * 1e6}]]
+        if {$overload_errors > 0 || $overload_margin < 0} {
+            error "the model did not recover from the overload burst within the rails"
+        }
         set differ [expr {100 * abs($centre7 * 1e3 - [dict get $receive eye_centre_mv]) / [dict get $receive eye_centre_mv]}]
         if {$differ > 5} {
             puts $handle [format "note: the model's eye at the UI centre differs from the transistors' by %.1f %%" $differ]

@@ -1,25 +1,25 @@
 # Model fit
 
-source [file join $root scripts fit.tcl]
-source [file join $root scripts model.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model model.tcl]
 
 # A TIA with every element of the model, near the drawn one at tt
 set truth [dict create gin 2.2e-6 cin 0.38e-12 gf 9.7e-6 cf 56e-15 cc 0.9e-12 grb 2.5e-6 \
     cgp 66e-15 cgd 1.1e-15 gmn 1.4e-3 gmp 0.9e-3 go 30e-6 co 0.37e-12 cm 22e-15 cx 0.14e-12 gx 48e-6]
 
-# Points of both drives, with a 1 pF photodiode on the input
+# Points of the three drives, with a 1 pF photodiode on the input
 proc synthetic {parameters {distort {}}} {
     set points {}
     for {set k 0} {$k <= 43} {incr k} {
         set frequency [expr {1e4 * 10 ** ($k / 10.0)}]
         set omega [expr {2 * $fit::pi * $frequency}]
-        foreach {input output} {1.0 0.0 0.0 1.0} {
-            lassign [fit::tia_solve $parameters $frequency $input $output 1e-12] vin vgate vout
+        foreach {input gate output} {1.0 0.0 0.0 0.0 1.0 0.0 0.0 0.0 1.0} {
+            lassign [fit::tia_solve $parameters $frequency $input $output 1e-12 $gate] vin vgate vout
             if {$distort ne "" && $input > 0 && $frequency > 10e6} {
                 set vout [fit::mul [list $distort 0] $vout]
             }
             set current [fit::sub [list $input 0] [fit::mul [list 0 [expr {$omega * 1e-12}]] $vin]]
-            lappend points [list $frequency $current [list $output 0] $vin $vgate $vout]
+            lappend points [list $frequency $current [list $gate 0] [list $output 0] $vin $vgate $vout]
         }
     }
     return $points
@@ -45,9 +45,9 @@ case "fit: least squares fails on a dependent column" {
     expect_error {fit::lstsq {{1 2} {2 4} {3 6}} {1 2 3}} "*cannot be told apart*"
 }
 
-case "fit: TIA returns RF, CF and the closed loop within 1 %" {
+case "fit: TIA returns its elements and the closed loop within 1 %" {
     set fitted [fit::tia [synthetic $::truth] 1e-12]
-    foreach name {gf cf gmn} {
+    foreach name {gf cf gmn gmp cc cgp} {
         set ratio [expr {[dict get $fitted $name] / [dict get $::truth $name]}]
         if {abs($ratio - 1) > 0.01} {
             error "$name off by [format %.2f [expr {100 * ($ratio - 1)}]] %"
@@ -77,51 +77,83 @@ case "fit: twice CF moves the bandwidth past the model row's 10 %" {
     }
 }
 
-case "fit: post-amplifier poles and zero within 1 %" {
-    set known [dict create gain 2.16 z1 0.3e-9 p1 2.0e-9 p2 0.5e-18]
+# A post-amplifier with three poles and three zeros, near the fitted one
+set post_known [dict create gain 7.3e-4 z1 7.7e-9 z2 3.6e-17 z3 3.7e-26 p1 7.6e-9 p2 3.9e-17 p3 2.6e-26]
+
+proc post_points {known {scale {}}} {
     set points {}
-    foreach frequency {1e4 1e5 1e6 1e7 3e7 1e8 2e8} {
+    for {set k 0} {$k <= 43} {incr k} {
+        set frequency [expr {1e4 * 10 ** ($k / 10.0)}]
         set vin [list 0.3 [expr {-1e-9 * $frequency}]]
-        lappend points [list $frequency $vin [fit::mul [fit::post_response $known $frequency] $vin]]
+        set vout [fit::mul [fit::post_response $known $frequency] $vin]
+        if {$scale ne "" && $k == 35} {
+            set vout [fit::mul [list $scale 0] $vout]
+        }
+        lappend points [list $frequency $vin $vout]
     }
+    return $points
+}
+
+case "fit: post-amplifier poles and zeros within 1 %" {
+    set points [post_points $::post_known]
     set fitted [fit::post $points]
-    foreach name {gain z1 p1 p2} {
-        expect_near [expr {[dict get $fitted $name] / [dict get $known $name]}] 1.0 0.01
+    foreach name {gain z1 z2 z3 p1 p2 p3} {
+        expect_near [expr {[dict get $fitted $name] / [dict get $::post_known $name]}] 1.0 0.01
     }
     expect_near [fit::post_error $fitted $points] 0.0 1e-6
 }
 
 case "fit: post-amplifier output doubled at one point fails the check" {
-    set known [dict create gain 2.16 z1 0.3e-9 p1 2.0e-9 p2 0.5e-18]
-    set points {}
-    foreach frequency {1e4 1e5 1e6 1e7 3e7 1e8 2e8} {
-        set vout [fit::post_response $known $frequency]
-        if {$frequency == 3e7} {
-            set vout [fit::mul {2 0} $vout]
-        }
-        lappend points [list $frequency {1 0} $vout]
-    }
+    set points [post_points $::post_known 2.0]
     # either the fit refuses the points or its own check trips
     if {![catch {fit::post $points} fitted] && [fit::post_error $fitted $points] <= $fit::tolerance} {
         error "the fit absorbed a factor of 2"
     }
 }
 
-case "fit: front end refined back onto a known response" {
-    set post [dict create gain 2.07 z1 1.9e-9 p1 3.5e-9 p2 2.4e-18]
+case "fit: a post-amplifier with a pole in the right half-plane is refused" {
+    set unstable $::post_known
+    dict set unstable p3 [expr {2 * [dict get $::post_known p1] * [dict get $::post_known p2]}]
+    expect_error {fit::post [post_points $unstable]} "*right half-plane*"
+}
+
+case "fit: output stage returns its resistor and capacitance" {
     set rows {}
-    for {set k 0} {$k <= 43} {incr k} {
-        set frequency [expr {1e4 * 10 ** ($k / 10.0)}]
-        lappend rows [list $frequency {*}[fit::front_response $::truth $post $frequency 1e-12]]
+    foreach frequency {1e4 1e5 3e5 1e6 2e6 3e6 1e7} {
+        set impedance [fit::output_impedance [dict create rl 2790.0 cout 0.374e-12 load 0.5e-12] $frequency]
+        lappend rows [list $frequency {*}$impedance]
     }
-    set tia $::truth
-    dict set tia cf [expr {1.05 * [dict get $::truth cf]}]
-    dict set post p1 [expr {0.95 * [dict get $post p1]}]
-    expect_equal [expr {[fit::front_error $tia $post $rows 1e-12] > 0.01}] 1
-    lassign [fit::front_refine $tia $post $rows 1e-12 {cf co gmp cx} {p1 p2}] tia post
-    if {[fit::front_error $tia $post $rows 1e-12] > 0.001} {
-        error "the refined front end misses by [format %.2f [expr {100 * [fit::front_error $tia $post $rows 1e-12]}]] %"
+    set stage [fit::output_stage $rows 3e6 0.5e-12]
+    expect_near [expr {[dict get $stage rl] / 2790.0}] 1.0 1e-6
+    expect_near [expr {[dict get $stage cout] / 0.374e-12}] 1.0 1e-6
+    # the load counted twice leaves no capacitance of its own
+    expect_error {fit::output_stage $rows 3e6 1e-12} "*own capacitance*"
+}
+
+case "fit: post-amplifier response falls with the load on its outputs" {
+    set post [dict merge $::post_known [dict create rl 2790.0 cout 0.374e-12 load 0.5e-12]]
+    set light [fit::abs [fit::post_response $post 20e6]]
+    dict set post load 1e-12
+    set heavy [fit::abs [fit::post_response $post 20e6]]
+    # the output pole moves from 65.7 to 41.9 MHz
+    set expect [expr {hypot(1, 20e6 / 65.74e6) / hypot(1, 20e6 / 41.90e6)}]
+    expect_near [expr {$heavy / $light}] $expect 0.002
+}
+
+case "fit: limiting is linear for small inputs and ends at the steered current" {
+    expect_near [fit::limit 1e-3 7.0 1.08] 1.08e-3 1e-8
+    expect_near [fit::limit 10.0 7.0 1.08] 1.0 1e-6
+    expect_near [fit::limit -10.0 7.0 1.08] -1.0 1e-6
+}
+
+case "fit: sharpness of a known limiting curve" {
+    set points {}
+    foreach x {0.1 0.3 0.5 0.7 0.9 1.1 1.3 1.6 2.0 3.0} {
+        lappend points [list $x [fit::limit $x 5.5 1.07]]
     }
+    lassign [fit::sharpness $points 1.07] sharpness worst
+    expect_near $sharpness 5.5 0.01
+    expect_near $worst 0.0 1e-4
 }
 
 case "fit: noise terms within 1 %" {
@@ -185,11 +217,63 @@ case "model: no log fails" {
 
 case "model.tcl: no run folder fails" {
     global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
         catch {unset env($name)}
     }
-    if {![catch {exec tclsh [file join $root scripts model.tcl]} message]} {
+    if {![catch {exec tclsh [file join $root model model.tcl]} message]} {
         error "model.tcl passed without a run folder"
     }
     expect_equal [string match "*SIGNOFF_HEADER is not set*" $message] 1
+}
+
+case "model: recovery time of a known decay" {
+    # 0.3 exp(-t / 1 us) after 1 us falls within 10 mV at 1 us ln(30)
+    set rows {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set time [expr {$k * 1e-8}]
+        set value [expr {$time < 1e-6 ? 0.0 : -0.3 * exp(-($time - 1e-6) / 1e-6)}]
+        lappend rows [list $time $value]
+    }
+    expect_near [measure::recovery_time $rows 1e-6 0.0 0.01] [expr {1e-6 * log(30)}] 2e-9
+    # a decay from the other side gives the same time
+    set mirrored [lmap row $rows {list [lindex $row 0] [expr {-[lindex $row 1]}]}]
+    expect_near [measure::recovery_time $mirrored 1e-6 0.0 0.01] [expr {1e-6 * log(30)}] 2e-9
+}
+
+case "model: a waveform that has not recovered fails" {
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend rows [list [expr {$k * 1e-8}] [expr {$k > 50 ? 0.05 : 0.0}]]
+    }
+    expect_error {measure::recovery_time $rows 0.5e-6 0.0 0.01} "*outside the band*"
+    expect_error {measure::recovery_time $rows 2e-6 0.0 0.01} "*before*"
+}
+
+case "model: rail margin takes the nearer rail, both orders" {
+    set inside {{0 0 1.2 1.5 1.8} {1e-9 0 1.79 1.3 1.8}}
+    expect_near [model_rail_margin $inside] 0.01 1e-9
+    expect_near [model_rail_margin [lreverse $inside]] 0.01 1e-9
+    set above {{0 0 1.2 1.5 1.8} {1e-9 0 1.9 1.3 1.8}}
+    expect_near [model_rail_margin $above] -0.1 1e-9
+    set below {{0 0 -0.2 1.5 1.8} {1e-9 0 1.7 1.3 1.8}}
+    expect_near [model_rail_margin $below] -0.2 1e-9
+    expect_error {model_rail_margin {}} "*no rows*"
+}
+
+case "model: clamp level holds the clipped output where the transistors clip" {
+    set level [model_clamp_level 0.003 30e-6 low]
+    # the clamp at the transistors' level sources exactly the current
+    set knee [dict get $::clamp knee]
+    set current [expr {[dict get $::clamp g] * $knee * log(1 + exp(($level - 0.003) / $knee))}]
+    expect_near [expr {$current / 30e-6}] 1.0 1e-9
+    set high [model_clamp_level 1.776 30e-6 high]
+    expect_near [expr {1.776 - $high}] [expr {$level - 0.003}] 1e-12
+    expect_error {model_clamp_level 0.003 -1e-6 low} "*does not hold*"
+}
+
+case "model: a core netlist without the PMOS gate net fails" {
+    set netlist ".subckt tia_core in_sig out_sig in_ref out_ref pbias vdd vss\nX1 out_sig gp_sig vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3\n.ends\n"
+    expect_error {model_core $netlist} "*no net gp_ref*"
+    set netlist [string map {"out_sig gp_sig" "out_ref gp_ref"} $netlist]
+    expect_error {model_core $netlist} "*no net gp_sig*"
 }

@@ -1,6 +1,6 @@
 # Model fit
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
 
 namespace eval fit {
     variable pi [expr {acos(-1)}]
@@ -189,11 +189,13 @@ proc fit::series {omega cx gx} {
 }
 
 # Fit one TIA's three node equations at once from AC runs with a current
-# into its input and a current into its output. Each point is
-# {frequency into_input into_output vin vgate vout}, all complex but the
-# frequency. The second drive tells the input and feedback admittances
-# apart, which the first alone barely does, because vout follows vin by the
-# inverter's gain over most of the band.
+# into its input, into its PMOS gate and into its output. Each point is
+# {frequency into_input into_gate into_output vin vgate vout}, all complex
+# but the frequency. The output drive tells the input and feedback
+# admittances apart, which the input drive alone barely does, because vout
+# follows vin by the inverter's gain over most of the band. The gate drive
+# sets the scale of the gate node's admittances, which the other two drives
+# leave free: without it the gate equation has no source term.
 #
 # RF's body capacitance makes the feedback a distributed line, which a
 # lumped RF and CF cannot follow past about 20 MHz, and the post-amplifier's
@@ -201,7 +203,7 @@ proc fit::series {omega cx gx} {
 # three elements that these add (cm at RF's middle, cx through gx) enter
 # the node equations nonlinearly, so they are searched by a simplex, each
 # step a linear fit of the twelve others. The admittances that shape the
-# closed loop are then refined on the transimpedance itself.
+# closed loop are then refined on the node voltages themselves.
 proc fit::tia {points extra} {
     variable tia_names
     if {[llength $points] < 6} {
@@ -244,26 +246,39 @@ proc fit::tia_complete {points extras rounds} {
 }
 
 # RMS relative error of vout against the bench's drive, a unit current into
-# the input or the output with the photodiode's capacitance extra on the
-# input. The points driven at the output count a tenth as much as those
-# driven at the input, whose response the model is for.
+# the input, the gate or the output with the photodiode's capacitance extra
+# on the input. The points driven at the gate or the output count a tenth as
+# much as those driven at the input, whose response the model is for.
 proc fit::closed_loop_error {parameters points extra} {
     set sum 0.0
     foreach point $points {
-        lassign [fit::point_error $parameters $point $extra] error output
-        set weight [expr {$output ? 0.1 : 1.0}]
+        lassign [fit::point_error $parameters $point $extra] error drive
+        set weight [expr {$drive eq "input" ? 1.0 : 0.1}]
         set sum [expr {$sum + $weight * $error * $error}]
     }
     return [expr {sqrt($sum / [llength $points])}]
 }
 
-# Relative error of vout at one point against the bench's drive, and
-# whether the point drives the output
+# Which node a point drives: input, gate or output
+proc fit::drive {point} {
+    lassign $point frequency into_input into_gate into_output
+    if {[fit::abs $into_output] > 0} {
+        return output
+    }
+    if {[fit::abs $into_gate] > 0} {
+        return gate
+    }
+    return input
+}
+
+# Relative error of vout at one point against the bench's drive, and the
+# node that the point drives
 proc fit::point_error {parameters point extra} {
-    lassign $point frequency into_input into_output vin vgate vout
-    set output [expr {[fit::abs $into_output] > 0}]
-    set solved [fit::tia_solve $parameters $frequency [expr {1.0 - $output}] $output $extra]
-    return [list [expr {[fit::abs [fit::sub [lindex $solved 2] $vout]] / [fit::abs $vout]}] $output]
+    lassign $point frequency into_input into_gate into_output vin vgate vout
+    set drive [fit::drive $point]
+    set solved [fit::tia_solve $parameters $frequency [expr {$drive eq "input"}] \
+        [expr {$drive eq "output"}] $extra [expr {$drive eq "gate"}]]
+    return [list [expr {[fit::abs [fit::sub [lindex $solved 2] $vout]] / [fit::abs $vout]}] $drive]
 }
 
 # Nelder-Mead on the logarithms of the named parameters, on the closed-loop
@@ -361,7 +376,7 @@ proc fit::tia_linear {points extras} {
         set rhs {}
         set index 0
         foreach point $points {
-            lassign $point frequency into_input into_output vin vgate vout
+            lassign $point frequency into_input into_gate into_output vin vgate vout
             set omega [expr {2 * $pi * $frequency}]
             set across [fit::sub $vin $vout]
             set coupling [fit::sub $vin $vgate]
@@ -393,7 +408,7 @@ proc fit::tia_linear {points extras} {
             set output [list $zero $zero [fit::sub $zero $across] [fit::sub $zero [fit::mul $jw $across]] \
                 $zero $zero $zero [fit::sub $zero [fit::mul $jw $miller]] $vin $vgate $vout [fit::mul $jw $vout]]
 
-            foreach terms [list $input $gate $output] current [list $known_input $zero $known_output] {
+            foreach terms [list $input $gate $output] current [list $known_input $into_gate $known_output] {
                 set weight [expr {$pass ? [lindex $weights $index] : 1.0}]
                 fit::equation rows rhs $terms $current $weight
                 incr index
@@ -404,7 +419,7 @@ proc fit::tia_linear {points extras} {
         # largest term of each equation with this pass's values
         set weights {}
         foreach point $points {
-            lassign $point frequency into_input into_output vin vgate vout
+            lassign $point frequency into_input into_gate into_output vin vgate vout
             set solved [dict create]
             foreach name $tia_names value $values {
                 dict set solved $name [expr {abs($value)}]
@@ -417,8 +432,8 @@ proc fit::tia_linear {points extras} {
             set yf [expr {hypot($gf, $omega * $cf)}]
             lappend weights [expr {max([fit::abs $into_input], $vi * hypot($gin, $omega * $cin), \
                 ($vi + $vo) * $yf, ($vi + $vg) * $omega * $cc)}]
-            lappend weights [expr {max(($vi + $vg) * $omega * $cc, $vg * hypot($grb, $omega * $cgp), \
-                ($vg + $vo) * $omega * $cgd)}]
+            lappend weights [expr {max([fit::abs $into_gate], ($vi + $vg) * $omega * $cc, \
+                $vg * hypot($grb, $omega * $cgp), ($vg + $vo) * $omega * $cgd)}]
             lappend weights [expr {max([fit::abs $into_output], $gmn * $vi, $gmp * $vg, \
                 $vo * hypot($go, $omega * $co), ($vi + $vo) * $yf)}]
         }
@@ -433,8 +448,8 @@ proc fit::tia_linear {points extras} {
 }
 
 # Node voltages {vin vgate vout} of the fitted TIA for currents into its
-# input and output, with an extra capacitance on the input
-proc fit::tia_solve {parameters frequency into_input into_output extra} {
+# input, output and gate, with an extra capacitance on the input
+proc fit::tia_solve {parameters frequency into_input into_output extra {into_gate 0.0}} {
     variable pi
     set omega [expr {2 * $pi * $frequency}]
     dict with parameters {}
@@ -454,7 +469,7 @@ proc fit::tia_solve {parameters frequency into_input into_output extra} {
     set matrix [list \
         [list $input [fit::sub $zero $coupling] $across [list $into_input 0]] \
         [list [fit::sub $zero $coupling] [fit::admittance $omega $grb [expr {$cc + $cgp + $cgd}]] \
-            [fit::sub $zero $miller] {0 0}] \
+            [fit::sub $zero $miller] [list $into_gate 0]] \
         [list [fit::add [list $gmn 0] $across] [fit::sub [list $gmp 0] $miller] \
             [fit::add [fit::add $y11 $series] [fit::admittance $omega $go [expr {$co + $cf + $cgd}]]] \
             [list $into_output 0]]]
@@ -473,36 +488,188 @@ proc fit::tia_error {parameters points extra} {
 
 # Post-amplifier
 
-# Fit vout (1 + p1 jw + p2 (jw)^2) = gain vin (1 + z1 jw) from points
-# {frequency vin vout}. Both poles must lie in the left half-plane.
-proc fit::post {points} {
-    variable pi
-    if {[llength $points] < 5} {
-        error "[llength $points] frequency points are too few for a post-amplifier fit"
-    }
-    set rows {}
-    set rhs {}
-    foreach point $points {
-        lassign $point frequency vin vout
-        set omega [expr {2 * $pi * $frequency}]
-        set lead [fit::times_jwc $omega $vin]
-        set lag [fit::sub {0 0} [fit::times_jwc $omega $vout]]
-        set curvature [fit::mul [list [expr {$omega * $omega}] 0] $vout]
-        fit::equation rows rhs [list $vin $lead $lag $curvature] $vout [fit::abs $vout]
-    }
-    lassign [fit::lstsq $rows $rhs] gain product p1 p2
-    if {$p1 <= 0 || $p2 < 0} {
-        error [format "the post-amplifier fit gives a pole in the right half-plane (p1 %.3g, p2 %.3g)" $p1 $p2]
-    }
-    return [dict create gain $gain z1 [expr {$product / $gain}] p1 $p1 p2 $p2]
+# Orders of the post-amplifier's numerator and denominator. Three of each
+# follow the pair and, through its tails, the dummy's closed loop, whose
+# response to the signal peaks near 45 MHz.
+namespace eval fit {
+    variable post_order 3
 }
 
+# Powers s^1 to s^count at one frequency
+proc fit::powers {omega count} {
+    set power {1 0}
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set power [fit::mul $power [list 0 $omega]]
+        lappend result $power
+    }
+    return $result
+}
+
+# Polynomial 1 + c1 s + c2 s^2 + ... at one frequency
+proc fit::polynomial {omega coefficients} {
+    set sum {1 0}
+    foreach coefficient $coefficients power [fit::powers $omega [llength $coefficients]] {
+        set sum [fit::add $sum [fit::mul [list $coefficient 0] $power]]
+    }
+    return $sum
+}
+
+# Fit vout (1 + p1 s + p2 s^2 + p3 s^3) = gain vin (1 + z1 s + z2 s^2 + z3 s^3)
+# from points {frequency vin vout}, by linear least squares weighted again
+# by the last denominator (Sanathanan and Koerner), so that the high
+# frequencies do not outweigh the band. The poles must lie in the left
+# half-plane.
+proc fit::post {points} {
+    variable pi
+    variable post_order
+    set order $post_order
+    if {[llength $points] < 2 * $order + 2} {
+        error "[llength $points] frequency points are too few for a post-amplifier fit"
+    }
+    set poles [lrepeat $order 0.0]
+    for {set pass 0} {$pass < 5} {incr pass} {
+        set rows {}
+        set rhs {}
+        foreach point $points {
+            lassign $point frequency vin vout
+            set omega [expr {2 * $pi * $frequency}]
+            set terms [list $vin]
+            foreach power [fit::powers $omega $order] {
+                lappend terms [fit::mul $vin $power]
+            }
+            foreach power [fit::powers $omega $order] {
+                lappend terms [fit::sub {0 0} [fit::mul $vout $power]]
+            }
+            set weight [fit::abs [fit::mul $vout [fit::polynomial $omega $poles]]]
+            fit::equation rows rhs $terms $vout $weight
+        }
+        set values [fit::lstsq $rows $rhs]
+        set gain [lindex $values 0]
+        set poles [lrange $values [expr {$order + 1}] end]
+    }
+    lassign $poles p1 p2 p3
+    if {$p1 <= 0 || $p2 <= 0 || $p3 <= 0 || $p1 * $p2 <= $p3} {
+        error [format "the post-amplifier fit gives a pole in the right half-plane (p1 %.3g, p2 %.3g, p3 %.3g)" $p1 $p2 $p3]
+    }
+    set result [dict create gain $gain]
+    foreach k {1 2 3} product [lrange $values 1 $order] pole $poles {
+        dict set result z$k [expr {$product / $gain}]
+        dict set result p$k $pole
+    }
+    return $result
+}
+
+# Response of the post-amplifier. With an output stage in the parameters
+# (rl, cout and the bench's load) the gain is a transconductance into it.
 proc fit::post_response {parameters frequency} {
     variable pi
     set omega [expr {2 * $pi * $frequency}]
-    dict with parameters {}
-    set numerator [list $gain [expr {$gain * $z1 * $omega}]]
-    return [fit::div $numerator [list [expr {1.0 - $p2 * $omega * $omega}] [expr {$p1 * $omega}]]]
+    set zeros [lmap k {1 2 3} {dict get $parameters z$k}]
+    set poles [lmap k {1 2 3} {dict get $parameters p$k}]
+    set response [fit::mul [list [dict get $parameters gain] 0] \
+        [fit::div [fit::polynomial $omega $zeros] [fit::polynomial $omega $poles]]]
+    if {[dict exists $parameters rl]} {
+        set response [fit::mul $response [fit::output_impedance $parameters $frequency]]
+    }
+    return $response
+}
+
+# Output stage
+
+# Impedance of one output: its load resistor, its own capacitance and the
+# bench's load
+proc fit::output_impedance {parameters frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set susceptance [expr {$omega * ([dict get $parameters cout] + [dict get $parameters load])}]
+    return [fit::div {1 0} [list [expr {1.0 / [dict get $parameters rl]}] $susceptance]]
+}
+
+# Fit one output's conductance and capacitance from rows {frequency re im}
+# of its voltage for a unit current into it, up to top. Above that the
+# signal TIA's loop answers through the pair's gate-drain capacitance.
+proc fit::output_stage {rows top load} {
+    variable pi
+    set equations {}
+    set rhs {}
+    foreach row $rows {
+        lassign $row frequency re im
+        if {$frequency > $top} break
+        set omega [expr {2 * $pi * $frequency}]
+        set admittance [fit::div {1 0} [list $re $im]]
+        set weight [fit::abs $admittance]
+        fit::equation equations rhs [list {1 0} [list 0 $omega]] $admittance $weight
+    }
+    if {[llength $rhs] < 6} {
+        error "[expr {[llength $rhs] / 2}] frequency points are too few for the output stage"
+    }
+    lassign [fit::lstsq $equations $rhs] conductance capacitance
+    if {$conductance <= 0} {
+        error [format "the output's conductance fits as %.3g S" $conductance]
+    }
+    set cout [expr {$capacitance - $load}]
+    if {$cout <= 0} {
+        error [format "the output's own capacitance fits as %.3g F" $cout]
+    }
+    return [dict create rl [expr {1.0 / $conductance}] cout $cout load $load]
+}
+
+# Limiting
+
+# The pair's limiting on x = (linear differential current) / (sum of both
+# load currents in the dark). f(x) = x / (1 + |x|^n)^(1/n) steers the
+# current, and the sum falls from its dark value towards the one that the
+# fully steered pair keeps as f^2 grows, with a = dark sum / steered sum.
+# Returns the differential current over the steered sum.
+proc fit::limit {x sharpness ratio} {
+    set steer [expr {$x / pow(1.0 + pow(abs($x), $sharpness), 1.0 / $sharpness)}]
+    return [expr {$steer * ($ratio - ($ratio - 1.0) * $steer * $steer)}]
+}
+
+# Sharpness n of the limiting from points {x y}, y the measured differential
+# output over its fully steered value, by golden section on n from 1 to 20
+proc fit::sharpness {points ratio} {
+    if {[llength $points] < 4} {
+        error "[llength $points] points are too few for the limiting"
+    }
+    set cost [list apply {{points ratio n} {
+        set sum 0.0
+        foreach point $points {
+            lassign $point x y
+            set sum [expr {$sum + ([fit::limit $x $n $ratio] - $y) ** 2}]
+        }
+        return $sum
+    }} $points $ratio]
+    set golden [expr {(sqrt(5.0) - 1) / 2}]
+    set low 1.0
+    set high 20.0
+    set a [expr {$high - $golden * ($high - $low)}]
+    set b [expr {$low + $golden * ($high - $low)}]
+    set cost_a [{*}$cost $a]
+    set cost_b [{*}$cost $b]
+    for {set step 0} {$step < 60} {incr step} {
+        if {$cost_a < $cost_b} {
+            set high $b
+            set b $a
+            set cost_b $cost_a
+            set a [expr {$high - $golden * ($high - $low)}]
+            set cost_a [{*}$cost $a]
+        } else {
+            set low $a
+            set a $b
+            set cost_a $cost_b
+            set b [expr {$low + $golden * ($high - $low)}]
+            set cost_b [{*}$cost $b]
+        }
+    }
+    set best [expr {($low + $high) / 2}]
+    set worst 0.0
+    foreach point $points {
+        lassign $point x y
+        set worst [expr {max($worst, abs([fit::limit $x $best $ratio] - $y))}]
+    }
+    return [list $best $worst]
 }
 
 proc fit::post_error {parameters points} {
@@ -537,36 +704,6 @@ proc fit::front_error {tia post rows extra} {
         set sum [expr {$sum + $error * $error}]
     }
     return [expr {sqrt($sum / [llength $rows])}]
-}
-
-# Refine the named parameters of the TIA and the post-amplifier together on
-# the front end's own response, which the two separate fits approach from
-# either side of the signal TIA's output
-proc fit::front_refine {tia post rows extra tia_names post_names} {
-    set start {}
-    foreach name $tia_names {
-        lappend start [expr {log([dict get $tia $name])}]
-    }
-    foreach name $post_names {
-        lappend start [expr {log([dict get $post $name])}]
-    }
-    set cost [list apply {{tia post rows extra tia_names post_names x} {
-        foreach name $tia_names value [lrange $x 0 [expr {[llength $tia_names] - 1}]] {
-            dict set tia $name [expr {exp($value)}]
-        }
-        foreach name $post_names value [lrange $x [llength $tia_names] end] {
-            dict set post $name [expr {exp($value)}]
-        }
-        return [fit::front_error $tia $post $rows $extra]
-    }} $tia $post $rows $extra $tia_names $post_names]
-    lassign [fit::simplex $cost $start 400] best
-    foreach name $tia_names value [lrange $best 0 [expr {[llength $tia_names] - 1}]] {
-        dict set tia $name [expr {exp($value)}]
-    }
-    foreach name $post_names value [lrange $best [llength $tia_names] end] {
-        dict set post $name [expr {exp($value)}]
-    }
-    return [list $tia $post]
 }
 
 # Noise
