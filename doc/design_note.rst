@@ -6,7 +6,7 @@ leaves a small transimpedance error, and CF puts a zero in its loop that
 damps the peaking of the loop's two poles. Both are derived below and set
 beside simulation. Every figure quoted comes from
 ``sweeps/design_note.txt``, which ``make note`` (``scripts/note.tcl``)
-writes. The last run made 38 simulations, one at a time, in 56 s of wall
+writes. The last run made 38 simulations, one at a time, in 58 s of wall
 time.
 
 Every run is ``signoff sim ... --schematic``. The core is therefore the
@@ -166,8 +166,8 @@ The two-node form
 Above the coupling corner, the gate node reduces to its star-to-mesh
 equivalent, and the TIA is a two-node circuit::
 
-    Yi = Gi + s Ci        in to ground, Gi = 1/RS + g_ped + k_g^2/RB
-    Yo = Go + s Co        out to ground, Go = gds_n + gds_p + k_d gm_p
+    Yi = Gi + s Ci             in to ground, Gi = 1/RS + g_ped + k_g^2/RB
+    Yo = Go + G_post + s Co    out to ground, Go = gds_n + gds_p + k_d gm_p
     Yf = 1/RF + s C_F     in to out
     gm = gm_n + k_g gm_p
 
@@ -194,10 +194,11 @@ The post-amplifier's input is the gate row of its input device, with the
 drain and source gains (``outp`` and ``tailn`` over ``sig_out``) read from
 the same run at 30 MHz, near every run's natural frequency (28 to 32 MHz).
 Its real part is 354 fF, and the Miller gain's phase gives a conductance
-G_post = 6.3 uS. G_post comes from the phase of the Miller gains, which
-grows with frequency, and it is absent at DC. So it enters D1 only, as G_post (Ci + C_F), near the
-frequency where the loop closes. At 30 MHz, w (Ci + C_F) = 268 uS dwarfs
-the Gi + 1/RF that it would also multiply.
+G_post = 6.3 uS. G_post loads ``out`` as Go does, but it comes from the
+phase of the Miller gains, which grows with frequency, and it is absent at
+DC. It is therefore kept in the s terms of Yo, where it gives
+G_post (Ci + C_F), and left out of the DC terms D0 and P0. At 30 MHz,
+w (Ci + C_F) = 268 uS dwarfs the Gi + 1/RF that it would also multiply.
 
 Loop gain, poles and zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,12 +208,19 @@ from its current to ``in`` gives::
 
     T(s) = gm (1/RF + s C_F) / P(s),   P(s) = Yi Yo + Yf (Yi + Yo) = P2 s^2 + P1 s + P0
 
-P has two real roots. The lower one, f1, is the input node's: Ci, which
+    P1 = Gi Co + Go Ci + (Ci + Co)/RF + C_F (Gi + Go) + G_post (Ci + C_F)
+
+G_post is part of the passive network, so P1 carries it, and D1 = P1 +
+gm C_F carries it through P1. P has two real roots. The lower one, f1, is the input node's: Ci, which
 is mostly the photodiode and the inverter's input, against Gi and RF.
 That is 1.17 MHz at tt. The higher one, f2, is the output node's: Co,
 which is mostly the post-amplifier's input, against Go + 1/RF
-((Go + 1/RF)/(2 pi Co) = 13.8 MHz, f2 = 14.75 MHz at tt). The numerator
-puts a zero at fz = 1/(2 pi RF C_F). The closed loop's denominator is D = P + gm Yf, which gives::
+((Go + 1/RF)/(2 pi Co) = 13.8 MHz, f2 = 14.75 MHz at tt). G_post, read at
+30 MHz and held there, spreads the two roots apart. Near f2 the Miller
+conductance is about a quarter of that value, and without it the roots lie
+at 1.39 and 12.40 MHz at tt (``f_pole1_no_post`` and ``f_pole2_no_post`` in
+the record). The damping below does not depend on that choice, because D
+holds G_post either way. The numerator puts a zero at fz = 1/(2 pi RF C_F). The closed loop's denominator is D = P + gm Yf, which gives::
 
     wn^2    = (1 + T0) w1 w2                         T0 = gm/(RF P0)
     2 zeta wn = w1 + w2 + T0 w1 w2 / wz               wz = 1/(RF C_F)

@@ -207,27 +207,33 @@ proc note::zt_flat {a rf gs} {
 
 # Zt(s) = -(gm - gf - s cf) / (d2 s^2 + d1 s + d0), and the loop gain
 # T(s) = gm (gf + s cf) / P(s) with P = D - gm (gf + s cf). The
-# post-amplifier's Miller conductance gpost, read near the natural frequency
-# and absent at DC, enters the s term only, as gpost (ci + cf).
+# post-amplifier's Miller conductance gpost is a load on the output node,
+# so it is part of P. It is read near the natural frequency and is absent
+# at DC, so it enters the s term only, as gpost (ci + cf). The roots of P
+# without it are returned beside those with it.
 proc note::twopole {gm go gi gf ci co cf gpost} {
     variable pi
     set p2 [expr {$ci * $co + $cf * ($ci + $co)}]
-    set p1 [expr {$gi * $co + $go * $ci + $gf * ($ci + $co) + $cf * ($gi + $go) + $gpost * ($ci + $cf)}]
+    set p1_bare [expr {$gi * $co + $go * $ci + $gf * ($ci + $co) + $cf * ($gi + $go)}]
+    set p1 [expr {$p1_bare + $gpost * ($ci + $cf)}]
     set p0 [expr {$gi * $go + $gf * ($gi + $go)}]
     set d2 $p2
     set d1 [expr {$p1 + $gm * $cf}]
     set d0 [expr {$p0 + $gm * $gf}]
-    set disc [expr {$p1 * $p1 - 4 * $p2 * $p0}]
-    if {$disc < 0} {
-        error "the loop gain's poles are complex"
+    set poles {}
+    foreach b [list $p1 $p1_bare] {
+        set disc [expr {$b * $b - 4 * $p2 * $p0}]
+        if {$disc < 0} {
+            error "the loop gain's poles are complex"
+        }
+        lappend poles [expr {($b - sqrt($disc)) / (4 * $pi * $p2)}] [expr {($b + sqrt($disc)) / (4 * $pi * $p2)}]
     }
-    set w1 [expr {($p1 - sqrt($disc)) / (2 * $p2)}]
-    set w2 [expr {($p1 + sqrt($disc)) / (2 * $p2)}]
+    lassign $poles f1 f2 f1_bare f2_bare
     set wn [expr {sqrt($d0 / $d2)}]
     set zeta [expr {$d1 / (2 * sqrt($d0 * $d2))}]
     return [dict create p2 $p2 p1 $p1 p0 $p0 d2 $d2 d1 $d1 d0 $d0 \
         t0 [expr {$gm * $gf / $p0}] \
-        f_pole1 [expr {$w1 / (2 * $pi)}] f_pole2 [expr {$w2 / (2 * $pi)}] \
+        f_pole1 $f1 f_pole2 $f2 f_pole1_no_post $f1_bare f_pole2_no_post $f2_bare \
         f_zero [expr {$gf / $cf / (2 * $pi)}] \
         f_n [expr {$wn / (2 * $pi)}] zeta $zeta]
 }

@@ -86,6 +86,23 @@ case "note: the two-pole coefficients give the node equations' response" {
     expect_near [dict get $two f_zero] [expr {1 / (2 * acos(-1) * $cf / $gf)}] 1e-3
 }
 
+case "note: the loop's poles are the roots of P, with and without the post-amplifier's conductance" {
+    lassign {2.3e-3 27e-6 5e-6 9.7e-6 1.37e-12 0.42e-12 52e-15 6.3e-6} gm go gi gf ci co cf gpost
+    set two [note::twopole $gm $go $gi $gf $ci $co $cf $gpost]
+    set p2 [expr {$ci * $co + $cf * ($ci + $co)}]
+    set p0 [expr {$gi * $go + $gf * ($gi + $go)}]
+    set bare [expr {$gi * $co + $go * $ci + $gf * ($ci + $co) + $cf * ($gi + $go)}]
+    foreach {suffix p1} [list "" [expr {$bare + $gpost * ($ci + $cf)}] _no_post $bare] {
+        foreach pole {f_pole1 f_pole2} {
+            set s [expr {-2 * acos(-1) * [dict get $two $pole$suffix]}]
+            expect_near [expr {($p2 * $s * $s + $p1 * $s + $p0) / $p0}] 0 1e-9
+        }
+    }
+    # the conductance spreads the poles apart
+    expect_equal [expr {[dict get $two f_pole1] < [dict get $two f_pole1_no_post]}] 1
+    expect_equal [expr {[dict get $two f_pole2] > [dict get $two f_pole2_no_post]}] 1
+}
+
 case "note: peaking and bandwidth of a second-order low-pass" {
     expect_near [note::peaking [expr {sqrt(0.5)}] 1] 0 1e-9
     expect_near [note::peaking 0.5 1] [expr {20 * log10(1 / sqrt(0.75))}] 1e-9
