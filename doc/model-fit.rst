@@ -1,13 +1,41 @@
 Model fit
 =========
 
-The bench ``model`` fits the Verilog-A model's node equations from AC runs
-of the front end's blocks at its corner, then simulates the model with the
-fitted card. The first versions of the fit failed in four ways. Their runs
-were made while the fit was written and are not kept, so this note gives
-causes and fixes only. The figures that the fit reaches now are in the
-last ``signoff run signoff/vantia.toml`` (bench ``model``) and in the
-datasheet's section Model.
+The Verilog-A model (``model/vantia.va``) is written as the circuit's node
+equations. Each TIA has its input, output and PMOS gate nodes, RF as two
+halves around its body capacitance, CF, the AC-coupled PMOS and the
+post-amplifier's input as a series RC load. The inverter's current can move
+from its operating point by at most its bias current, and its output is
+clamped where the transistors clip. The post-amplifier is a
+transconductance with three poles and three zeros, which steers the loads'
+current into each output's load resistor and own capacitance, so a load on
+``outp`` and ``outn`` acts on the model as it does on the transistors.
+
+The bench ``model`` (``model/model.tcl``, fit in ``model/fit.tcl``) fits
+it at its corner from the front end's blocks with the core extracted:
+
+* each TIA from AC currents into its input, its PMOS gate and its output,
+  by linear least squares on the three node equations, with RF's body
+  capacitance and the series RC found by a simplex around it;
+* each output's load resistor and capacitance from a current into
+  ``outp`` below 3 MHz;
+* the post-amplifier from the signal TIA's output to the current into the
+  loads, by linear least squares reweighted by the last denominator;
+* the pair's limiting from a DC sweep of the photocurrent to 20 uA, and
+  the inverter's clipped levels from 20 uA into and out of the input;
+* offset, trim step, supply current and the bias pin from operating
+  points, and the input noise from ``.noise``.
+
+It then simulates the model with the fitted card and prints its figures
+beside the transistors': the bandwidth on the bench it was fitted on, with
+a 1.5 pF photodiode and with 1 pF on each output (neither of which the fit
+sees), the supply current, and a 20 uA, 2 us photocurrent pulse with its
+recovery. The rows ``model``, ``model_bandwidth``, ``model_photodiode``,
+``model_load``, ``model_supply`` and ``model_rails`` hold them.
+
+The fit failed in the ways below. The runs of the first four were made
+while the fit was written and are not kept, so their entries give causes
+and fixes only. The others name their runs.
 
 One drive could not tell the TIA's admittances apart
   With a current into the input alone, the output follows the input by the
@@ -16,10 +44,10 @@ One drive could not tell the TIA's admittances apart
   fit returned a negative gm on exact synthetic data, and its normal
   equations lost the rest to rounding.
 
-  Fix: each TIA is driven twice, once at its input and once at its output,
-  and the fit solves the three node equations of both runs together by
-  modified Gram-Schmidt on scaled columns. On exact synthetic data it
-  returns every parameter (``tests/test_fit.tcl``).
+  Fix: each TIA is also driven at its output, and the fit solves the node
+  equations of every drive together by modified Gram-Schmidt on scaled
+  columns. On exact synthetic data it returns every parameter
+  (``tests/test_fit.tcl``).
 
 A lumped RF and CF could not follow the loop past 20 MHz
   RF's body capacitance makes the feedback a distributed line, and the
@@ -29,19 +57,18 @@ A lumped RF and CF could not follow the loop past 20 MHz
 
   Fix: the model carries RF as two halves around a middle capacitance and a
   series RC at each TIA's output. These enter the equations nonlinearly and
-  are found by a simplex, each step a linear fit of the other twelve. The
-  closed loop is then refined on the transimpedance itself.
+  are found by a simplex, each step a linear fit of the other twelve.
 
 The dummy's output moves with the signal
-  Above about 20 MHz the pair's gates couple the dummy's output to the
-  signal through the shared tails, so ref_out - sig_out is not the signal
-  TIA's output alone. A post-amplifier fitted on that difference, fed by a
-  model whose dummy stays still, read the front end's bandwidth low.
+  Above about 10 MHz the pair's gates couple the dummy's output to the
+  signal through the shared tails, and the dummy's closed loop answers.
+  At tt ``ref_out`` reaches 17 % of ``sig_out`` between 40 and 60 MHz, so
+  ``ref_out - sig_out`` is not the signal TIA's output alone. A
+  post-amplifier fitted on that difference, fed by a model whose dummy
+  stays still, read the front end's bandwidth low.
 
-  Fix: the post-amplifier is fitted from the signal TIA's output alone to
-  outp - outn, with two poles and a zero, so the coupling is part of its
-  response. The signal TIA and the post-amplifier are then refined together
-  on the front end's response, the figure that the row reads.
+  Fix: the post-amplifier is fitted from the signal TIA's output alone, so
+  the coupling is part of its response.
 
 The model's operating point failed
   The trim pins are read as fractions of the supply. On the first Newton
@@ -49,3 +76,86 @@ The model's operating point failed
   point was found.
 
   Fix: the supply in that division has a floor of 0.1 V.
+
+The outputs ignored their load
+  The outputs were ideal voltage sources, so a load moved nothing. With
+  1 pF on each output the transistors read 19.05 MHz at slow_cold and the
+  model 20.78 MHz (+9.1 %).
+
+  Fix: each output is its load resistor to ``vdd``, its own capacitance
+  and a current sink steered by the pair, fitted from a current into
+  ``outp`` with the inputs quiet (3085 Ohm and 396 fF at slow_cold). The
+  post-amplifier's response is fitted as a transconductance into that
+  stage. With 1 pF the model reads 19.41 MHz against 19.05 MHz at
+  slow_cold (1.92 %) and 22.24 against 21.80 MHz at tt (2.00 %). The model
+  stays about 2 % fast at every corner, because the pair's gate-drain
+  capacitance couples the outputs back into the TIAs, which the fitted
+  transconductance holds only for the load it was fitted with.
+
+The signal TIA's fitted values were not the circuit's
+  The fit ended with a refinement of the signal TIA and the post-amplifier
+  together on the front end's response. It moved the signal TIA's
+  elements to absorb the post-amplifier fit's error, and set gm_p to
+  0.407 mS at tt (0.279 mS at slow_cold) while the identical dummy fitted
+  0.909 mS, RF's middle capacitance to 7.1 fF against 49.9 fF, and CC to
+  0.72 pF against 1.215 pF in the design note. Both TIAs had CC low,
+  because with no current into the PMOS gate its node equation has no
+  source term, so CC, RB and the gate's capacitances were known only as
+  ratios. With a 1.5 pF photodiode the model read 4.8 % low at tt.
+
+  Fix: a current into each PMOS gate is a third drive (the bench writes a
+  copy of the extracted core with ``gp_sig`` and ``gp_ref`` as ports), no
+  TIA element is refined on the front end's response, and the
+  post-amplifier carries three poles and three zeros, which follow the
+  dummy's answer to the coupling within 0.88 % at tt. The two TIAs now
+  agree: gm_p 0.917 and 0.916 mS, CC 1.274 and 1.273 pF, RF's middle
+  capacitance 55.6 and 54.2 fF at tt, and gm_p 1.011 mS on both sides at
+  slow_cold against the design note's 1.025 mS. With a 1.5 pF photodiode
+  the model is within 0.26 % at tt and 0.38 % at slow_cold.
+
+A post-amplifier of two poles and a zero had a pole in the right half-plane
+  Once the output stage was taken out of the post-amplifier's response,
+  what is left is nearly flat to 10 MHz, dips by 11 % near 40 MHz where
+  the dummy answers the coupling, and rises above 100 MHz. Two poles and a
+  zero returned p1 = -0.21 ns at tt, and the fit stopped.
+
+  Fix: three poles and three zeros, with the Hurwitz condition checked on
+  the fitted denominator. The least squares are weighted again by the last
+  denominator, so that the points above 100 MHz do not outweigh the band.
+
+The supply current counted the bias twice
+  ``idd`` held the bench's whole supply current, which includes the 10 uA
+  of bias that the bench draws from ``vdd`` into ``ibias``, and the bias
+  pin sank that current again, so the model read 10.1 uA high.
+
+  Fix: ``idd`` is the supply current less the bias pin's current and the
+  loads' currents, which the output stage draws itself. The model now
+  reads the transistors' supply current at every corner (374.40 uA at tt).
+
+The model had no limits
+  The node equations were linear, so 20 uA drove ``outp`` to 3.58 V and
+  ``outn`` to -0.53 V, beyond the rails.
+
+  Fix: the inverter's current can move from its operating point by at
+  most its bias current (a tanh), and a clamp of 10 mS with a 5 mV knee
+  holds each TIA output at the levels where the transistors clip with
+  20 uA into and out of the input. The pair steers the loads' current with
+  f(x) = x/(1 + |x|^n)^(1/n), n fitted from the DC sweep (7.35 at tt,
+  13.2 at slow_cold), and the total falls from its dark value to the one
+  that the fully steered pair keeps. The outputs therefore stay between
+  ``vdd`` less the loads' drop and ``vdd``. Under a 20 uA pulse the model
+  holds outp - outn within 0.3 mV of the transistors' level, and it
+  recovers to within 10 mV of its dark level 2168 ns after the pulse
+  against 2075 ns at tt (2738 against 2579 ns at slow_cold).
+
+  The swing below the dark level after the pulse is 2.4 to 3.3 times the
+  transistors' (409 against 155 mV at tt). During the pulse the PMOS gate
+  relaxes to pbias through RB, and when the input falls back the gate is
+  kicked about 0.6 V below pbias. The model's inverter is linear in its
+  input, so its input must rise further than the transistors' square-law
+  NMOS does to balance the PMOS's extra current, and the output follows.
+  The row ``model_rails`` holds the outputs within the rails, and the
+  recovery is printed beside the transistors'.
+
+The figures above come from ``signoff sim signoff/vantia.toml model
+--corner C --samples 0`` at each corner C.

@@ -443,21 +443,18 @@ proc model_deck {dir osdi card name} {
     deck::write [file join $dir model.sp] $text
 }
 
-# Smallest distance of either output from the rails over rows
-# {time vdiff outp outn vdd}, negative when one leaves them
-proc model_rail_margin {rows} {
-    set margin {}
-    foreach row $rows {
-        lassign $row time vdiff outp outn vdd
-        set least [expr {min($outp, $outn, $vdd - $outp, $vdd - $outn)}]
-        if {$margin eq "" || $least < $margin} {
-            set margin $least
-        }
-    }
-    if {$margin eq ""} {
+# Largest distance by which either output leaves the rails over rows
+# {time vdiff outp outn vdd}, zero while both stay within them
+proc model_rail_excess {rows} {
+    if {![llength $rows]} {
         error "no rows to read the rails from"
     }
-    return $margin
+    set excess 0.0
+    foreach row $rows {
+        lassign $row time vdiff outp outn vdd
+        set excess [expr {max($excess, $outp - $vdd, $outn - $vdd, -$outp, -$outn)}]
+    }
+    return $excess
 }
 
 # Figures of a pulse run: outp - outn at the pulse's end, its largest swing
@@ -533,7 +530,7 @@ proc model_compare {dir parameters dc tia} {
     set model_pulse [measure::read_table [file join $dir model_pulse.txt] {time vdiff v(outp) v(outn) v(vdd)} 100]
     lassign [model_pulse_figures $pulse] overload undershoot recovery
     lassign [model_pulse_figures $model_pulse] model_overload model_undershoot model_recovery
-    set margin [model_rail_margin $model_pulse]
+    set excess [model_rail_excess $model_pulse]
 
     set transimpedance [fit::abs [lrange [lindex $signal 0] 7 8]]
     set sig_low [fit::tia_solve $tia [lindex $signal 0 0] 1.0 0.0 $photodiode]
@@ -568,7 +565,7 @@ proc model_compare {dir parameters dc tia} {
     puts [format "model_undershoot_mv = %.4f" [expr {$model_undershoot * 1e3}]]
     puts [format "recovery_ns = %.4f" [expr {$recovery * 1e9}]]
     puts [format "model_recovery_ns = %.4f" [expr {$model_recovery * 1e9}]]
-    puts [format "model_rail_margin_uv = %.4f" [expr {$margin * 1e6}]]
+    puts [format "model_rail_excess_mv = %.4f" [expr {$excess * 1e3}]]
 }
 
 # Run as the bench, not when a test sources the procs

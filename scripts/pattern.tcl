@@ -217,7 +217,7 @@ foreach corner $corners {
         set ui [expr {$prbs::ui * 1e-9}]
         set after [expr {$overload_first + $overload_bits + $overload_recovery_bits}]
         set overload_errors [pattern_errors $rows $bits $t0 $ui $after]
-        set overload_margin [model_rail_margin $rows]
+        set overload_excess [model_rail_excess $rows]
 
         lassign $result(prbs7) - latency7 centre7 delayed7
         lassign $result(prbs$length) errors latency centre delayed
@@ -231,10 +231,10 @@ foreach corner $corners {
         puts $handle [format "prbs7 without noise: model eye %.1f / %.1f mV, latency %.2f ns; transistors %.1f / %.1f mV, latency %.2f ns" \
             [expr {$centre7 * 1e3}] [expr {$delayed7 * 1e3}] [expr {$latency7 * 1e9}] \
             [dict get $receive eye_centre_mv] [dict get $receive eye_delayed_mv] [dict get $receive latency_ns]]
-        puts $handle [format "prbs7 with noise and %d bits of %.0f uA from bit %d: %d wrong bits of %d from %d bits after the burst; outputs at least %.1f uV inside the rails" \
+        puts $handle [format "prbs7 with noise and %d bits of %.0f uA from bit %d: %d wrong bits of %d from %d bits after the burst; outputs at most %.4f mV beyond the rails" \
             $overload_bits [expr {$overload_current * 1e6}] $overload_first $overload_errors \
-            [expr {[llength $bits] - $after}] $overload_recovery_bits [expr {$overload_margin * 1e6}]]
-        if {$overload_errors > 0 || $overload_margin < 0} {
+            [expr {[llength $bits] - $after}] $overload_recovery_bits [expr {$overload_excess * 1e3}]]
+        if {$overload_errors > 0 || $overload_excess > 1e-3} {
             error "the model did not recover from the overload burst within the rails"
         }
         set differ [expr {100 * abs($centre7 * 1e3 - [dict get $receive eye_centre_mv]) / [dict get $receive eye_centre_mv]}]

@@ -249,15 +249,16 @@ case "model: a waveform that has not recovered fails" {
     expect_error {measure::recovery_time $rows 2e-6 0.0 0.01} "*before*"
 }
 
-case "model: rail margin takes the nearer rail, both orders" {
-    set inside {{0 0 1.2 1.5 1.8} {1e-9 0 1.79 1.3 1.8}}
-    expect_near [model_rail_margin $inside] 0.01 1e-9
-    expect_near [model_rail_margin [lreverse $inside]] 0.01 1e-9
-    set above {{0 0 1.2 1.5 1.8} {1e-9 0 1.9 1.3 1.8}}
-    expect_near [model_rail_margin $above] -0.1 1e-9
-    set below {{0 0 -0.2 1.5 1.8} {1e-9 0 1.7 1.3 1.8}}
-    expect_near [model_rail_margin $below] -0.2 1e-9
-    expect_error {model_rail_margin {}} "*no rows*"
+case "model: rail excess takes the farther excursion, both orders" {
+    set inside {{0 0 1.2 1.5 1.8} {1e-9 0 1.8 1.3 1.8}}
+    expect_near [model_rail_excess $inside] 0.0 1e-12
+    set above {{0 0 1.2 1.5 1.8} {1e-9 0 1.9 1.3 1.8} {2e-9 0 1.85 1.3 1.8}}
+    expect_near [model_rail_excess $above] 0.1 1e-9
+    expect_near [model_rail_excess [lreverse $above]] 0.1 1e-9
+    set below {{0 0 -0.2 1.5 1.8} {1e-9 0 1.7 1.85 1.8}}
+    expect_near [model_rail_excess $below] 0.2 1e-9
+    expect_near [model_rail_excess [lreverse $below]] 0.2 1e-9
+    expect_error {model_rail_excess {}} "*no rows*"
 }
 
 case "model: clamp level holds the clipped output where the transistors clip" {
