@@ -473,7 +473,60 @@ proc fit::tia_solve {parameters frequency into_input into_output extra {into_gat
         [list [fit::add [list $gmn 0] $across] [fit::sub [list $gmp 0] $miller] \
             [fit::add [fit::add $y11 $series] [fit::admittance $omega $go [expr {$co + $cf + $cgd}]]] \
             [list $into_output 0]]]
-    return [fit::gauss $matrix 3 1]
+    return [fit::cramer $matrix]
+}
+
+# Solve a complex 3 x 3 system, given as its augmented rows, by Cramer's
+# rule in real arithmetic. The simplex calls this for every point of every
+# step, and Gaussian elimination on lists costs several times as much.
+proc fit::cramer {matrix} {
+    lassign $matrix row1 row2 row3
+    lassign $row1 a b c d
+    lassign $row2 e f g h
+    lassign $row3 i j k l
+    lassign $a ar ai; lassign $b br bi; lassign $c cr ci; lassign $d dr di
+    lassign $e er ei; lassign $f fr fi; lassign $g gr gi; lassign $h hr hi
+    lassign $i ir ii; lassign $j jr ji; lassign $k kr ki; lassign $l lr li
+
+    # 2 x 2 minors of the last two rows
+    set m1r [expr {$fr * $kr - $fi * $ki - ($gr * $jr - $gi * $ji)}]
+    set m1i [expr {$fr * $ki + $fi * $kr - ($gr * $ji + $gi * $jr)}]
+    set m2r [expr {$er * $kr - $ei * $ki - ($gr * $ir - $gi * $ii)}]
+    set m2i [expr {$er * $ki + $ei * $kr - ($gr * $ii + $gi * $ir)}]
+    set m3r [expr {$er * $jr - $ei * $ji - ($fr * $ir - $fi * $ii)}]
+    set m3i [expr {$er * $ji + $ei * $jr - ($fr * $ii + $fi * $ir)}]
+    set detr [expr {$ar * $m1r - $ai * $m1i - ($br * $m2r - $bi * $m2i) + $cr * $m3r - $ci * $m3i}]
+    set deti [expr {$ar * $m1i + $ai * $m1r - ($br * $m2i + $bi * $m2r) + $cr * $m3i + $ci * $m3r}]
+    set size [expr {$detr * $detr + $deti * $deti}]
+    if {$size < 1e-300} {
+        error "singular system"
+    }
+
+    # each unknown: the determinant with its column replaced by the rhs
+    set result {}
+    foreach column {0 1 2} {
+        set rows [list [list $a $b $c] [list $e $f $g] [list $i $j $k]]
+        lset rows 0 $column $d
+        lset rows 1 $column $h
+        lset rows 2 $column $l
+        lassign [lindex $rows 0] p q r
+        lassign [lindex $rows 1] s t u
+        lassign [lindex $rows 2] v w x
+        lassign $p pr pi_; lassign $q qr qi; lassign $r rr ri
+        lassign $s sr si; lassign $t tr ti; lassign $u ur ui
+        lassign $v vr vi; lassign $w wr wi; lassign $x xr xi
+        set n1r [expr {$tr * $xr - $ti * $xi - ($ur * $wr - $ui * $wi)}]
+        set n1i [expr {$tr * $xi + $ti * $xr - ($ur * $wi + $ui * $wr)}]
+        set n2r [expr {$sr * $xr - $si * $xi - ($ur * $vr - $ui * $vi)}]
+        set n2i [expr {$sr * $xi + $si * $xr - ($ur * $vi + $ui * $vr)}]
+        set n3r [expr {$sr * $wr - $si * $wi - ($tr * $vr - $ti * $vi)}]
+        set n3i [expr {$sr * $wi + $si * $wr - ($tr * $vi + $ti * $vr)}]
+        set numr [expr {$pr * $n1r - $pi_ * $n1i - ($qr * $n2r - $qi * $n2i) + $rr * $n3r - $ri * $n3i}]
+        set numi [expr {$pr * $n1i + $pi_ * $n1r - ($qr * $n2i + $qi * $n2r) + $rr * $n3i + $ri * $n3r}]
+        lappend result [list [expr {($numr * $detr + $numi * $deti) / $size}] \
+            [expr {($numi * $detr - $numr * $deti) / $size}]]
+    }
+    return $result
 }
 
 # Largest relative error of the fitted output voltage against the points,
