@@ -88,9 +88,13 @@ The outputs ignored their load
   post-amplifier's response is fitted as a transconductance into that
   stage. With 1 pF the model reads 19.41 MHz against 19.05 MHz at
   slow_cold (1.92 %) and 22.24 against 21.80 MHz at tt (2.00 %). The model
-  stays about 2 % fast at every corner, because the pair's gate-drain
-  capacitance couples the outputs back into the TIAs, which the fitted
-  transconductance holds only for the load it was fitted with.
+  stays about 2 % fast at every corner. A heavier load lowers the output
+  pole, which raises the Miller conductance that the pair's gate-drain
+  capacitance puts on the TIA outputs. In a run of the bench's signal deck
+  at tt with ``v(sig_out)`` written for the 1 pF case (not kept), the
+  signal TIA's output fell by 1.5 % near 25 MHz, while the transconductance
+  into the output stage stayed within 0.3 % up to 25 MHz. The model's TIA
+  load is the one fitted with 0.5 pF.
 
 The signal TIA's fitted values were not the circuit's
   The fit ended with a refinement of the signal TIA and the post-amplifier
@@ -150,12 +154,15 @@ The model had no limits
 
   The swing below the dark level after the pulse is 2.4 to 3.3 times the
   transistors' (409 against 155 mV at tt). During the pulse the PMOS gate
-  relaxes to pbias through RB, and when the input falls back the gate is
-  kicked about 0.6 V below pbias. The model's inverter is linear in its
-  input, so its input must rise further than the transistors' square-law
-  NMOS does to balance the PMOS's extra current, and the output follows.
-  The row ``model_rails`` holds the outputs within the rails, and the
-  recovery is printed beside the transistors'.
+  relaxes to pbias through RB, so when the input falls back CC kicks the
+  gate about 0.5 V below pbias, and the output stays up until RB lets the
+  gate back. The model's inverter is linear up to its drive limit. A DC
+  sweep of a current into the signal PMOS gate at tt (not kept) showed
+  that the transistors balance a 0.55 V kick with 24 % less input swing
+  than the linear inverter needs, so the model's output is pushed further.
+  The recovery time, which RB and the gate's capacitance set, agrees to
+  within 7 %. The row ``model_rails`` holds the outputs within the rails,
+  and the bench prints the swing and the recovery beside the transistors'.
 
 The figures above come from ``signoff sim signoff/vantia.toml model
 --corner C --samples 0`` at each corner C.

@@ -51,6 +51,11 @@ foreach corner $corners {
             error "signoff sim model at $corner failed:\n$output"
         }
         set figures [cards_figures $output $corner]
+        foreach line [split $output \n] {
+            if {[string match "row *" $line]} {
+                puts "cards: $line"
+            }
+        }
         set run [file join $out spec model $corner]
         set channel [open [file join $run model_card.spice]]
         set card [read $channel]

@@ -132,7 +132,8 @@ proc model_transistor_decks {dir} {
     set sources "Iph 0 in dc 0 ac 1\nIgate 0 gp_sig dc 0 ac 0\nIout 0 sig_out dc 0 ac 0\n"
     append sources "Ipostp 0 outp dc 0 ac 0\n"
 
-    # Drive the signal input: operating point, trim step, AC and noise
+    # Drive the signal input: noise, operating points, trim step, overloads,
+    # the DC transfer and AC from each drive
     set text "model: front end driven at the signal input\n$head$blocks"
     append text [model_bench $sources]
     append text $save
@@ -208,7 +209,7 @@ proc model_transistor_decks {dir} {
     set text "model: front end under a photocurrent pulse\n$head$blocks"
     append text [model_bench "Iph 0 in dc 0\n[model_pulse]"]
     append text $save
-    append text "save outp outn sig_out in vdd\n"
+    append text "save outp outn vdd\n"
     append text "tran 2n $pulse_stop 0 2n\nlet vdiff = v(outp)-v(outn)\n"
     append text "wrdata front_pulse.txt vdiff v(outp) v(outn) v(vdd)\n"
     append text ".endc\n.end\n"
@@ -247,7 +248,8 @@ proc model_card {parameters corner} {
 
 # Level at which the clamp must start so that it holds the output where the
 # transistors clip, given the current that the rest of the output node's
-# equation leaves to it at that overload (positive: the clamp must source it)
+# equation leaves to it at that overload, positive when the clamp pushes the
+# output back towards the middle
 proc model_clamp_level {level current side} {
     set scale [expr {[dict get $::clamp g] * [dict get $::clamp knee]}]
     if {$current <= 0} {

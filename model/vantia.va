@@ -63,7 +63,11 @@ parameter real clamp_knee = 5e-3 from (0:inf);
 // the coupling of the dummy's output through the pair included; each
 // output's load resistor and own capacitance; each load's current in the
 // dark and the one that carries the whole current when the pair is fully
-// steered, and the sharpness of that steering
+// steered, and the sharpness of that steering. The poles are positive
+// because the denominator is stable only then (the fit also checks
+// p1 p2 > p3). post_isteer must not exceed twice post_iq, or the steered
+// side's current would turn negative, and a sharpness below 1 would bend
+// the steering without limit at zero.
 parameter real post_gm = 7e-4 from (0:inf);
 parameter real post_z1 = 0;
 parameter real post_z2 = 0;
