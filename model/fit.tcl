@@ -541,13 +541,6 @@ proc fit::tia_error {parameters points extra} {
 
 # Post-amplifier
 
-# Orders of the post-amplifier's numerator and denominator. Three of each
-# follow the pair and, through its tails, the dummy's closed loop, whose
-# response to the signal peaks near 45 MHz.
-namespace eval fit {
-    variable post_order 3
-}
-
 # Powers s^1 to s^count at one frequency
 proc fit::powers {omega count} {
     set power {1 0}
@@ -571,12 +564,12 @@ proc fit::polynomial {omega coefficients} {
 # Fit vout (1 + p1 s + p2 s^2 + p3 s^3) = gain vin (1 + z1 s + z2 s^2 + z3 s^3)
 # from points {frequency vin vout}, by linear least squares weighted again
 # by the last denominator (Sanathanan and Koerner), so that the high
-# frequencies do not outweigh the band. The poles must lie in the left
-# half-plane.
+# frequencies do not outweigh the band. Three poles and zeros follow the
+# pair and, through its tails, the dummy's closed loop, whose response to
+# the signal peaks near 45 MHz. The poles must lie in the left half-plane.
 proc fit::post {points} {
     variable pi
-    variable post_order
-    set order $post_order
+    set order 3
     if {[llength $points] < 2 * $order + 2} {
         error "[llength $points] frequency points are too few for a post-amplifier fit"
     }
