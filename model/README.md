@@ -38,6 +38,9 @@ photocurrent source on `in`, and your own load on `outp` and `outn`.
 
 ## What the model holds
 
+The figures below come from the runs of the bench `model` that wrote the
+cards (`make model-cards`), each against the transistors at its corner.
+
 - The transimpedance and the response of both TIAs from their node
   equations, so a different photodiode capacitance moves the bandwidth as
   it does on the transistors (within 0.5 % with 1.5 pF at every corner).
