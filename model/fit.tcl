@@ -673,23 +673,10 @@ proc fit::limit {x sharpness ratio} {
     return [expr {$steer * ($ratio - ($ratio - 1.0) * $steer * $steer)}]
 }
 
-# Sharpness n of the limiting from points {x y}, y the measured differential
-# output over its fully steered value, by golden section on n from 1 to 20
-proc fit::sharpness {points ratio} {
-    if {[llength $points] < 4} {
-        error "[llength $points] points are too few for the limiting"
-    }
-    set cost [list apply {{points ratio n} {
-        set sum 0.0
-        foreach point $points {
-            lassign $point x y
-            set sum [expr {$sum + ([fit::limit $x $n $ratio] - $y) ** 2}]
-        }
-        return $sum
-    }} $points $ratio]
+# Smallest of a cost over x from low to high by golden section, for a cost
+# with one minimum there
+proc fit::golden {cost low high} {
     set golden [expr {(sqrt(5.0) - 1) / 2}]
-    set low 1.0
-    set high 20.0
     set a [expr {$high - $golden * ($high - $low)}]
     set b [expr {$low + $golden * ($high - $low)}]
     set cost_a [{*}$cost $a]
@@ -709,13 +696,79 @@ proc fit::sharpness {points ratio} {
             set cost_b [{*}$cost $b]
         }
     }
-    set best [expr {($low + $high) / 2}]
+    return [expr {($low + $high) / 2}]
+}
+
+# Sharpness n of the limiting from points {x y}, y the measured differential
+# output over its fully steered value, from 1 to 20. Returns n and the
+# largest error.
+proc fit::sharpness {points ratio} {
+    if {[llength $points] < 4} {
+        error "[llength $points] points are too few for the limiting"
+    }
+    set cost [list apply {{points ratio n} {
+        set sum 0.0
+        foreach point $points {
+            lassign $point x y
+            set sum [expr {$sum + ([fit::limit $x $n $ratio] - $y) ** 2}]
+        }
+        return $sum
+    }} $points $ratio]
+    set best [fit::golden $cost 1.0 20.0]
     set worst 0.0
     foreach point $points {
         lassign $point x y
         set worst [expr {max($worst, abs([fit::limit $x $best $ratio] - $y))}]
     }
     return [list $best $worst]
+}
+
+# Inverter
+
+# Change of the NMOS current for a change din of its gate, with slope gmn at
+# the operating point and curvature set by the voltage curve, as
+# gmn din (1 + din / (2 curve)) above -curve. Below it the NMOS turns off,
+# and a knee of curve / 8 keeps the turn smooth.
+proc fit::nmos {din gmn curve} {
+    set knee [expr {$curve / 8.0}]
+    set u0 [expr {$knee * log(1 + exp($curve / $knee))}]
+    set slope [expr {$u0 / (1 + exp(-$curve / $knee)) / $curve}]
+    set x [expr {($curve + $din) / $knee}]
+    set u [expr {$knee * ($x > 30 ? $x : log(1 + exp($x)))}]
+    return [expr {$gmn / (2 * $curve) * ($u * $u - $u0 * $u0) / $slope}]
+}
+
+# Curvature of the NMOS from points {din dgate dout}, a DC sweep of a
+# current into the PMOS gate, in which the output node's equation of the
+# fitted TIA must balance. Returns the curvature and the largest residual
+# over the largest PMOS current of the sweep.
+proc fit::curvature {points tia} {
+    if {[llength $points] < 5} {
+        error "[llength $points] points are too few for the NMOS's curvature"
+    }
+    set cost [list apply {{points tia x} {
+        set sum 0.0
+        foreach point $points {
+            set residual [fit::balance $point $tia [expr {exp($x)}]]
+            set sum [expr {$sum + $residual * $residual}]
+        }
+        return $sum
+    }} $points $tia]
+    set curve [expr {exp([fit::golden $cost [expr {log(0.02)}] [expr {log(20.0)}]])}]
+    set worst 0.0
+    set largest 0.0
+    foreach point $points {
+        set worst [expr {max($worst, abs([fit::balance $point $tia $curve]))}]
+        set largest [expr {max($largest, abs([dict get $tia gmp] * [lindex $point 1]))}]
+    }
+    return [list $curve [expr {$worst / $largest}]]
+}
+
+# Current left over at the TIA's output at one DC point for a curvature
+proc fit::balance {point tia curve} {
+    lassign $point din dgate dout
+    return [expr {[fit::nmos $din [dict get $tia gmn] $curve] + [dict get $tia gmp] * $dgate \
+        + [dict get $tia go] * $dout - [dict get $tia gf] * ($din - $dout)}]
 }
 
 proc fit::post_error {parameters points} {

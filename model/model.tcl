@@ -167,8 +167,10 @@ proc model_transistor_decks {dir} {
     }
     append text "alter iph dc = 0\n"
 
-    # the transfer in DC, up to overload
+    # the transfer in DC, up to overload, and the inverter's balance for a
+    # DC current into the PMOS gate, which moves it by about 1.1 V
     append text "dc iph 0 20u 0.25u\nwrdata front_transfer.txt v(sig_out) v(ref_out) v(outp) v(outn)\n"
+    append text "dc igate -3u 1u 0.1u\nwrdata front_gate.txt v(in) v(gp_sig) v(sig_out) v(pbias)\n"
 
     # AC from each drive
     append text "ac dec 50 10k 1g\n"
@@ -287,6 +289,8 @@ proc model_fit {dir} {
         {frequency v(outp) v(outp) v(outn) v(outn)} 100]
     set transfer [measure::read_table [file join $dir front_transfer.txt] \
         {i-sweep v(sig_out) v(ref_out) v(outp) v(outn)} 20]
+    set gate [measure::read_table [file join $dir front_gate.txt] \
+        {i-sweep v(in) v(gp_sig) v(sig_out) v(pbias)} 20]
     set noise [measure::read_table [file join $dir front_noise.txt] {frequency inoise_spectrum} 50]
 
     # Fit each TIA with the post-amplifier as its load
@@ -374,6 +378,23 @@ proc model_fit {dir} {
     dict set parameters post_isteer $isteer
     dict set parameters post_sharpness $sharpness
 
+    # Fit the NMOS's curvature where the gate sweep leaves both devices in
+    # saturation, the output at least 0.2 V from vss and 0.5 V from vdd
+    set points {}
+    foreach row $gate {
+        lassign $row current vin vgate vout pbias
+        if {$vout < 0.2 || $vout > [dict get $dc vdd] - 0.5} continue
+        lappend points [list [expr {$vin - [dict get $dc sig_vin]}] [expr {$vgate - $pbias}] \
+            [expr {$vout - [dict get $dc sig_vout]}]]
+    }
+    lassign [fit::curvature $points $fitted(sig)] curve worst
+    puts [format "model: NMOS curvature fitted, %.3f V, worst error %.2f %% of the largest PMOS current" \
+        $curve [expr {$worst * 100}]]
+    if {$worst > $fit::tolerance} {
+        error [format "the NMOS's curvature misses the gate sweep by %.1f %%" [expr {$worst * 100}]]
+    }
+    dict set parameters tia_curve $curve
+
     # Take the inverter's limits from its current and the overloads both ways
     set idrive [expr {[dict get $dc core_i] / 2}]
     dict set parameters tia_idrive $idrive
@@ -382,7 +403,7 @@ proc model_fit {dir} {
     foreach {side sign} {over 1 under -1} {
         set vin [dict get $dc ${side}_in]
         set vout [dict get $dc ${side}_sig_out]
-        set drive [expr {[dict get $fitted(sig) gmn] * ($vin - [dict get $dc sig_vin])}]
+        set drive [fit::nmos [expr {$vin - [dict get $dc sig_vin]}] [dict get $fitted(sig) gmn] $curve]
         set current [expr {$idrive * tanh($drive / $idrive) + [dict get $fitted(sig) go] * ($vout - [dict get $dc sig_vout]) \
             - [dict get $fitted(sig) gf] * ($vin - $vout)}]
         set level($side) [model_clamp_level $vout [expr {$sign * $current}] [expr {$sign > 0 ? "low" : "high"}]]

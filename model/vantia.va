@@ -49,9 +49,11 @@ parameter real ref_gx = 1e-5 from (0:inf);
 parameter real ref_vin = 0.65;
 parameter real ref_vout = 0.78;
 
-// Inverter limits, shared by both TIAs: the most that the inverter's
-// current can move from its operating point, and the output levels at
-// which it clips, with the clamp's conductance and knee
+// Inverter limits, shared by both TIAs: the NMOS's curvature (its current
+// moves by gmn dv (1 + dv / (2 tia_curve)) until it turns off), the most
+// that the inverter's current can move from its operating point, and the
+// output levels at which it clips, with the clamp's conductance and knee
+parameter real tia_curve = 1 from (0:inf);
 parameter real tia_idrive = 7e-5 from (0:inf);
 parameter real tia_vlow = 0.0;
 parameter real tia_vhigh = 1.8;
@@ -114,7 +116,7 @@ analog function real clamp;
     end
 endfunction
 
-real code, vsupply, drive, difference, steer, total;
+real code, vsupply, knee, level, slope, overdrive, drive, difference, steer, total;
 
 analog begin
     // trim pins read as fractions of the supply, b4 the MSB
@@ -134,8 +136,15 @@ analog begin
     I(sig_gp, vss) <+ sig_grb * V(sig_gp, vss) + ddt(sig_cgp * V(sig_gp, vss));
     I(sig_gp, sig_out) <+ ddt(sig_cgd * V(sig_gp, sig_out));
 
+    // NMOS curvature, its slope at the operating point held to gmn
+    knee = tia_curve / 8;
+    level = knee * softplus(tia_curve / knee);
+    slope = level / (1 + exp(-tia_curve / knee)) / tia_curve;
+
     // signal inverter, its drive limited and its output clamped
-    drive = sig_gmn * (V(in, vss) - sig_vin) + sig_gmp * V(sig_gp, vss);
+    overdrive = knee * softplus((tia_curve + V(in, vss) - sig_vin) / knee);
+    drive = sig_gmn / (2 * tia_curve) * (overdrive * overdrive - level * level) / slope
+        + sig_gmp * V(sig_gp, vss);
     I(sig_out, vss) <+ tia_idrive * tanh(drive / tia_idrive)
         + sig_go * (V(sig_out, vss) - sig_vout) + ddt(sig_co * V(sig_out, vss))
         + clamp(V(sig_out, vss), tia_vlow, tia_vhigh, clamp_g, clamp_knee);
@@ -158,7 +167,9 @@ analog begin
     I(ref_gp, ref_out) <+ ddt(ref_cgd * V(ref_gp, ref_out));
 
     // dummy inverter
-    drive = ref_gmn * (V(ref_in, vss) - ref_vin) + ref_gmp * V(ref_gp, vss);
+    overdrive = knee * softplus((tia_curve + V(ref_in, vss) - ref_vin) / knee);
+    drive = ref_gmn / (2 * tia_curve) * (overdrive * overdrive - level * level) / slope
+        + ref_gmp * V(ref_gp, vss);
     I(ref_out, vss) <+ tia_idrive * tanh(drive / tia_idrive)
         + ref_go * (V(ref_out, vss) - ref_vout) + ddt(ref_co * V(ref_out, vss))
         + clamp(V(ref_out, vss), tia_vlow, tia_vhigh, clamp_g, clamp_knee);

@@ -278,3 +278,32 @@ case "model: a core netlist without the PMOS gate net fails" {
     set netlist [string map {"out_sig gp_sig" "out_ref gp_ref"} $netlist]
     expect_error {model_core $netlist} "*no net gp_sig*"
 }
+
+case "fit: NMOS curvature keeps gm at the operating point and turns off below it" {
+    set gmn 1.4e-3
+    expect_near [fit::nmos 0.0 $gmn 0.45] 0.0 1e-12
+    set slope [expr {([fit::nmos 1e-6 $gmn 0.45] - [fit::nmos -1e-6 $gmn 0.45]) / 2e-6}]
+    expect_near [expr {$slope / $gmn}] 1.0 1e-6
+    expect_near [expr {[fit::nmos 0.2 $gmn 0.45] / ($gmn * 0.2 * (1 + 0.2 / 0.9))}] 1.0 0.005
+    expect_near [expr {[fit::nmos -5.0 $gmn 0.45] / (-$gmn * 0.45 / 2)}] 1.0 0.01
+    # a large curvature is the linear inverter
+    expect_near [expr {[fit::nmos 0.3 $gmn 1e3] / ($gmn * 0.3)}] 1.0 1e-3
+}
+
+case "fit: NMOS curvature of a known gate sweep, and a garbled one" {
+    set tia [dict create gmn 1.4e-3 gmp 0.92e-3 go 20e-6 gf 9.7e-6]
+    set points {}
+    foreach din {-0.12 -0.08 -0.04 0.0 0.05 0.1 0.15 0.2 0.25 0.3} {
+        set dout [expr {1.2 * $din}]
+        set dgate [expr {-([fit::nmos $din 1.4e-3 0.4] + 20e-6 * $dout - 9.7e-6 * ($din - $dout)) / 0.92e-3}]
+        lappend points [list $din $dgate $dout]
+    }
+    lassign [fit::curvature $points $tia] curve worst
+    expect_near [expr {$curve / 0.4}] 1.0 0.01
+    expect_near $worst 0.0 1e-3
+    # the PMOS gate's move halved at one point leaves a large residual
+    lset points 8 1 [expr {[lindex $points 8 1] / 2}]
+    lassign [fit::curvature $points $tia] curve worst
+    expect_equal [expr {$worst > $fit::tolerance}] 1
+    expect_error {fit::curvature [lrange $points 0 3] $tia} "*too few*"
+}
