@@ -4,9 +4,10 @@ Model fit
 The Verilog-A model (``model/vantia.va``) is written as the circuit's node
 equations. Each TIA has its input, output and PMOS gate nodes, RF as two
 halves around its body capacitance, CF, the AC-coupled PMOS and the
-post-amplifier's input as a series RC load. The inverter's current can move
-from its operating point by at most its bias current, and its output is
-clamped where the transistors clip. The post-amplifier is a
+post-amplifier's input as a series RC load. The NMOS's current bends with
+its gate voltage, the inverter's current can move from its operating point
+by at most its bias current, and its output is clamped where the
+transistors clip. The post-amplifier is a
 transconductance with three poles and three zeros, which steers the loads'
 current into each output's load resistor and own capacitance, so a load on
 ``outp`` and ``outn`` acts on the model as it does on the transistors.
@@ -21,8 +22,9 @@ it at its corner from the front end's blocks with the core extracted:
   ``outp`` below 3 MHz;
 * the post-amplifier from the signal TIA's output to the current into the
   loads, by linear least squares reweighted by the last denominator;
-* the pair's limiting from a DC sweep of the photocurrent to 20 uA, and
-  the inverter's clipped levels from 20 uA into and out of the input;
+* the pair's limiting from a DC sweep of the photocurrent to 20 uA, the
+  NMOS's curvature from a DC sweep of a current into the signal PMOS gate,
+  and the inverter's clipped levels from 20 uA into and out of the input;
 * offset, trim step, supply current and the bias pin from operating
   points, and the input noise from ``.noise``.
 
@@ -148,20 +150,27 @@ The model had no limits
   13.2 at slow_cold), and the total falls from its dark value to the one
   that the fully steered pair keeps. The outputs therefore stay between
   ``vdd`` less the loads' drop and ``vdd``. Under a 20 uA pulse the model
-  holds outp - outn within 0.3 mV of the transistors' level, and it
-  recovers to within 10 mV of its dark level 2168 ns after the pulse
-  against 2075 ns at tt (2738 against 2579 ns at slow_cold).
+  holds outp - outn within 0.3 mV of the transistors' level.
 
-  The swing below the dark level after the pulse is 2.4 to 3.3 times the
-  transistors' (409 against 155 mV at tt). During the pulse the PMOS gate
-  relaxes to pbias through RB, so when the input falls back CC kicks the
-  gate about 0.5 V below pbias, and the output stays up until RB lets the
-  gate back. The model's inverter is linear up to its drive limit. A DC
-  sweep of a current into the signal PMOS gate at tt (not kept) showed
-  that the transistors balance a 0.55 V kick with 24 % less input swing
-  than the linear inverter needs, so the model's output is pushed further.
-  The recovery time, which RB and the gate's capacitance set, agrees to
-  within 7 %. The row ``model_rails`` holds the outputs within the rails,
+The model swung too far after an overload
+  During a 20 uA pulse the PMOS gate relaxes to pbias through RB, so when
+  the input falls back CC kicks the gate about 0.5 V below pbias, and the
+  output stays up until RB lets the gate back. With a linear inverter the
+  model swung 2.4 to 3.3 times as far below its dark level as the
+  transistors (409 against 155 mV at tt) and recovered to within 10 mV of
+  it 4 to 7 % later. The transistors balance the PMOS's extra current with
+  less input swing, because the NMOS's current rises faster than linearly
+  with its gate.
+
+  Fix: the NMOS's current moves by gm_n dv (1 + dv/(2 V_c)) until it turns
+  off, with V_c fitted from a DC sweep of a current into the signal PMOS
+  gate (0.443 V at tt, 0.291 V at slow_cold) where both devices stay in
+  saturation. Its slope at the operating point stays gm_n, so no AC figure
+  moves. The swing below the dark level is now 1.3 to 1.9 times the
+  transistors' (248 against 155 mV at tt, 178 against 132 mV at
+  slow_cold), and the model recovers within 1.3 % of the transistors' time
+  at every corner (2086 against 2075 ns at tt, 2592 against 2579 ns at
+  slow_cold). The row ``model_rails`` holds the outputs within the rails,
   and the bench prints the swing and the recovery beside the transistors'.
 
 The figures above come from ``signoff sim signoff/vantia.toml model

@@ -53,8 +53,9 @@ cards (`make model-cards`), each against the transistors at its corner.
   for `.noise` with the photocurrent source as input.
 - The clipping of both TIAs and the post-amplifier's limiting, so an
   overload stays within the rails and recovers. After a 20 uA pulse the
-  model swings 2.4 to 3.3 times as far below its dark level as the
-  transistors, and it recovers to 10 mV of it 4 to 7 % later.
+  model recovers to 10 mV of its dark level within 1.3 % of the
+  transistors' time, but it swings 1.3 to 1.9 times as far below that
+  level on the way.
 - The output offset of the fitted circuit (zero at the nominal corners),
   the trim DAC's step, the supply current and the bias pin's conductance.
 
