@@ -168,7 +168,7 @@ equivalent, and the TIA is a two-node circuit::
 
     Yi = Gi + s Ci             in to ground, Gi = 1/RS + g_ped + k_g^2/RB
     Yo = Go + G_post + s Co    out to ground, Go = gds_n + gds_p + k_d gm_p
-    Yf = 1/RF + s C_F     in to out
+    Yf = 1/RF + s C_F          in to out
     gm = gm_n + k_g gm_p
 
     Zt(s) = -(gm - Yf) / (Yi Yo + Yf (Yi + Yo + gm))
@@ -211,16 +211,18 @@ from its current to ``in`` gives::
     P1 = Gi Co + Go Ci + (Ci + Co)/RF + C_F (Gi + Go) + G_post (Ci + C_F)
 
 G_post is part of the passive network, so P1 carries it, and D1 = P1 +
-gm C_F carries it through P1. P has two real roots. The lower one, f1, is the input node's: Ci, which
-is mostly the photodiode and the inverter's input, against Gi and RF.
-That is 1.17 MHz at tt. The higher one, f2, is the output node's: Co,
-which is mostly the post-amplifier's input, against Go + 1/RF
-((Go + 1/RF)/(2 pi Co) = 13.8 MHz, f2 = 14.75 MHz at tt). G_post, read at
-30 MHz and held there, spreads the two roots apart. Near f2 the Miller
-conductance is about a quarter of that value, and without it the roots lie
-at 1.39 and 12.40 MHz at tt (``f_pole1_no_post`` and ``f_pole2_no_post`` in
-the record). The damping below does not depend on that choice, because D
-holds G_post either way. The numerator puts a zero at fz = 1/(2 pi RF C_F). The closed loop's denominator is D = P + gm Yf, which gives::
+gm C_F carries it through P1. P has two real roots. The lower one, f1, is
+the input node's: Ci, which is mostly the photodiode and the inverter's
+input, against Gi and RF. That is 1.17 MHz at tt. The higher one, f2, is
+the output node's: Co, which is mostly the post-amplifier's input, against
+Go + 1/RF ((Go + 1/RF)/(2 pi Co) = 13.8 MHz, f2 = 14.75 MHz at tt).
+G_post, read at 30 MHz and held there, spreads the two roots apart. Near
+f2 the Miller conductance is about a quarter of that value, and without it
+the roots lie at 1.39 and 12.40 MHz at tt (``f_pole1_no_post`` and
+``f_pole2_no_post`` in the record). The damping below does not depend on
+that choice, because D holds G_post either way. The numerator puts a zero
+at fz = 1/(2 pi RF C_F). The closed loop's denominator is D = P + gm Yf,
+which gives::
 
     wn^2    = (1 + T0) w1 w2                         T0 = gm/(RF P0)
     2 zeta wn = w1 + w2 + T0 w1 w2 / wz               wz = 1/(RF C_F)
