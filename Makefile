@@ -23,11 +23,16 @@ unit:
 core:
 	tclsh scripts/coregen.tcl
 
-# Build the drawn core from its Magic script into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Build the drawn core from its Magic script into build/layout, extract it,
+# and write its netlist with each finger's sa and sb
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
+	$(MAGIC) layout/tia_core.tcl
+	$(MAGIC) layout/extract.tcl
+	tclsh scripts/extracted.tcl build/layout
 
 # Compile the Verilog-A model into build/model
 model:
