@@ -18,6 +18,7 @@ set rb_length 270
 set rs_segments 8
 set rb_segments 4
 
+source layout/fingers.tcl
 cd build/layout
 load tia_core -silent
 
@@ -209,6 +210,15 @@ proc link {array a b end} {
     }
 }
 
+# Link two arrays' top heads over their tops in met1, at height y
+proc cross_link {array1 a array2 b y} {
+    foreach array [list $array1 $array2] k [list $a $b] {
+        set x [column_x $array $k]
+        vwire metal1 $x [expr {[lindex [head_span $array top] 1] - 0.5}] [expr {$y + 0.15}] 0.3
+    }
+    hwire metal1 [expr {[column_x $array1 $a] - 0.15}] [expr {[column_x $array2 $b] + 0.15}] $y 0.3
+}
+
 # Chain each side's bodies in series, entering at the given end
 proc chain {array start} {
     set count [expr {[dict get $array count] - 2}]
@@ -267,60 +277,76 @@ proc mim_short {unit} {
 }
 
 # Buses and rails (wire centres)
+# A vss shield runs between the two TIAs' buses on either side of the row,
+# so that neither side's input, PMOS gate or output couples into the other's.
 set row_top [expr {0.835 + $pmos_w + 0.74}]
 set out_ref_y [expr {$row_top + 0.925}]
+set out_shield_y [expr {$out_ref_y + 1.0}]
 set out_sig_y [expr {$out_ref_y + 2.0}]
 set vss_top_y [expr {$out_sig_y + 2.1}]
 set vdd_y [expr {$vss_top_y + 1.5}]
 set in_ref_y -0.95
 set gp_ref_y -1.95
-set gp_sig_y -2.95
-set in_sig_y -3.95
+set in_shield_y -2.95
+set gp_sig_y -3.95
+set in_sig_y -4.95
 set strap_y [expr {0.785 + $nmos_w / 2.0 - 0.2}]
 
-# Place the row of CF, PMOS and NMOS, outputs up and inputs down
+# Place the row of CF, the two PMOS islands and the NMOS island, outputs up
+# and inputs down
 set cf_count 6
 set cf_pitch [expr {$cf_size + 1.6}]
 set cf_width [expr {($cf_count - 1) * $cf_pitch + $cf_size + 0.4}]
-set n_fingers 18
-set p_fingers 10
+set n_island [lindex [fingers::islands nfet] 0]
+lassign [fingers::islands pfet] p_island_left p_island_right
+set n_fingers [llength $n_island]
+set p_fingers [llength $p_island_left]
 set n_width [expr {0.85 + $n_fingers * $nmos_l + ($n_fingers + 1) * 0.29}]
 set p_width [expr {0.85 + $p_fingers * $pmos_l + ($p_fingers + 1) * 0.29}]
-set row_width [expr {$cf_width + 2.5 + $p_width + 2.0 + $n_width + 1.3}]
+set p_gap 1.0
+set row_width [expr {$cf_width + 2.5 + 2 * $p_width + $p_gap + 2.0 + $n_width + 1.3}]
 set cf_x [expr {-$row_width / 2.0}]
 set p_x [expr {$cf_x + $cf_width + 2.5}]
-set n_x [expr {$p_x + $p_width + 2.0}]
+set p_right_x [expr {$p_x + $p_width + $p_gap}]
+set n_x [expr {$p_right_x + $p_width + 2.0}]
 set row_right [expr {$n_x + $n_width + 1.3}]
-set pmos [mos sky130_fd_pr__pfet_01v8 MP $p_x $pmos_w $pmos_l $p_fingers]
+set pmos_left [mos sky130_fd_pr__pfet_01v8 MPL $p_x $pmos_w $pmos_l $p_fingers]
+set pmos_right [mos sky130_fd_pr__pfet_01v8 MPR $p_right_x $pmos_w $pmos_l $p_fingers]
 set nmos [mos sky130_fd_pr__nfet_01v8 MN $n_x $nmos_w $nmos_l $n_fingers]
 
-# NMOS: dummy, A4 B4 B4 A4, dummy, with sources on the odd stripes
+# Join the nwells of the two PMOS islands across their gap
+select cell MPL
+lassign [box values] x1 y1 x2 y2
+select cell MPR
+lassign [box values] x3 y3 x4 y4
+rect nwell [expr {$x2 - 0.5}] [expr {max($y1, $y3)}] [expr {$x3 + 0.5}] [expr {min($y2, $y4)}]
+
+# Wire each island from the finger plan: gates down, drains up, sources strapped
 puts "tia_core: wiring the inverters"
 set n_top [expr {0.785 + $nmos_w}]
-gate_to_ring $nmos 0
-gate_to_ring $nmos 17
-gate_group $nmos 1 4 $in_sig_y
-gate_group $nmos 5 12 $in_ref_y
-gate_group $nmos 13 16 $in_sig_y
-foreach k {2 4 14 16} { drain_up $nmos $k $n_top $out_sig_y }
-foreach k {6 8 10 12} { drain_up $nmos $k $n_top $out_ref_y }
-source_strap $nmos {0 1 3 5 7 9 11 13 15 17 18} $strap_y
-stripes_to_ring $nmos
-
-# PMOS: dummy, A2 B2 B2 A2, dummy
 set p_top [expr {0.835 + $pmos_w}]
-gate_to_ring $pmos 0
-gate_to_ring $pmos 9
-gate_group $pmos 1 2 $gp_sig_y
-gate_group $pmos 3 6 $gp_ref_y
-gate_group $pmos 7 8 $gp_sig_y
-foreach k {2 8} { drain_up $pmos $k $p_top $out_sig_y }
-foreach k {4 6} { drain_up $pmos $k $p_top $out_ref_y }
-source_strap $pmos {0 1 3 5 7 9 10} $strap_y
-stripes_to_ring $pmos
+foreach {mos island top} [list $nmos $n_island $n_top \
+        $pmos_left $p_island_left $p_top $pmos_right $p_island_right $p_top] {
+    fingers::check $island
+    set gate_bus [expr {[dict get $mos l] == $nmos_l ? "in" : "gp"}]
+    foreach k [lsearch -all -exact $island dummy] {
+        gate_to_ring $mos $k
+    }
+    foreach role {sig ref} {
+        foreach run [fingers::runs $island $role] {
+            gate_group $mos {*}$run [set ${gate_bus}_${role}_y]
+        }
+        foreach k [fingers::drains $island $role] {
+            drain_up $mos $k $top [set out_${role}_y]
+            lappend drain_x($role) [stripe_x $mos $k]
+        }
+    }
+    source_strap $mos [fingers::sources $island] $strap_y
+    stripes_to_ring $mos
+}
 
 # Strap the sources and rise to the supply rails
-hwire metal2 [expr {$p_x - 1.3}] [expr {$p_x + $p_width - 0.3}] $strap_y 0.5
+hwire metal2 [expr {$p_x - 1.3}] [expr {$p_right_x + $p_width - 0.3}] $strap_y 0.5
 hwire metal2 [expr {$n_x + 0.3}] $row_right $strap_y 0.5
 set x [expr {$p_x - 1.0}]
 vias $x $strap_y 2 3
@@ -352,10 +378,10 @@ for {set i 0} {$i < $cf_count} {incr i} {
 }
 
 # Mirror the CC pair about the centre line and feed both plates from the buses above
-set cc_top -5.4
+set cc_top [expr {$in_sig_y - 1.45}]
 set cc_width [expr {$cc_size + 1.86}]
 set cc_height [expr {$cc_size + 0.4}]
-set cc_gap 1.8
+set cc_gap 2.4
 foreach {name side role} {CC_sig -1 sig CC_ref 1 ref} {
     set x [expr {$side > 0 ? $cc_gap : -$cc_gap - $cc_width}]
     place sky130_fd_pr__cap_mim_m3_1 $name $x [expr {$cc_top - $cc_height}] w $cc_size l $cc_size
@@ -371,14 +397,18 @@ foreach {name side role} {CC_sig -1 sig CC_ref 1 ref} {
     vias $lead [set in_${role}_y] 2 4
 }
 
-# Place RF in two halves left of the row
+# Place RF in two arrays left of the row, each side a neighbour pair in
+# each: dummy A A B B dummy, then dummy B B A A dummy. Their tops sit low
+# enough for the two cross links above them.
 set rf_width [expr {1.13 + 6 * $rf_w + 5 * 0.48}]
-set rf_bottom [expr {$row_top + 0.025 - $rf_length - 5.29}]
+set rf_bottom [expr {$row_top + 0.025 - $rf_length - 5.29 - 1.5}]
 set rf_right [expr {$cf_x - 5.64}]
 set channel 2.2
 set rf2 [resistors sky130_fd_pr__res_high_po_1p41 RF2 [expr {$rf_right - $rf_width}] $rf_bottom $rf_w $rf_length 6]
 set rf1 [resistors sky130_fd_pr__res_high_po_1p41 RF1 [expr {$rf_right - 2 * $rf_width - $channel}] $rf_bottom $rf_w $rf_length 6]
+set rf_top [expr {$rf_bottom + [dict get $rf1 height]}]
 set trunk_sig [expr {$rf_right + 0.9}]
+set trunk_shield [expr {$rf_right + 2.15}]
 set trunk_ref [expr {$rf_right + 3.4}]
 
 # Place RS beside the input trunks and RB under CC_ref
@@ -394,32 +424,43 @@ set rb [resistors sky130_fd_pr__res_high_po_0p35 RB 2.5 \
 
 # Series chains and dummies
 puts "tia_core: wiring the resistors"
-foreach {array start} [list $rs bottom $rb top $rf1 top $rf2 top] {
+foreach {array start} [list $rs bottom $rb top] {
     chain $array $start
+}
+foreach array [list $rs $rb $rf1 $rf2] {
     dummies $array
 }
 
-# Run the input trunks from the top of RF2 down past RS in met3
-foreach {role column index rs_column} {sig 4 1 1 ref 3 0 2} {
+# Chain RF: down and up the pair in RF1, across the tops, down and up the
+# pair in RF2. The signal's cross link runs outside the dummy's, so both
+# stay in met1.
+link $rf1 1 2 bottom
+link $rf1 3 4 bottom
+link $rf2 1 2 bottom
+link $rf2 3 4 bottom
+cross_link $rf1 4 $rf2 1 [expr {$rf_top + 0.35}]
+cross_link $rf1 2 $rf2 3 [expr {$rf_top + 1.05}]
+
+# Lift the RF outputs from RF1, the dummy's in met2 across the signal's cross link
+set x [column_x $rf1 1]
+vwire metal1 $x [expr {$rf_top - 1.0}] [expr {$out_sig_y + 0.25}] 0.5
+vias $x $out_sig_y 1 2
+set x [column_x $rf1 3]
+vias $x [expr {$rf_top - 1.0}] 1 2
+vwire metal2 $x [expr {$rf_top - 1.0}] $out_ref_y 0.5
+
+# Run the input trunks from the top of RF2 down past RS in met3, a vss
+# shield between them
+foreach {role column index rs_column} {sig 4 0 1 ref 2 1 2} {
     set x [set trunk_$role]
     vias $x [set in_${role}_y] 2 3
     head_track $rf2 $column top $index $x
     vias $x [track_y $rf2 top $index] 2 3
     vwire metal3 $x [track_y $rf2 top $index] [track_y $rs bottom $rs_column] 0.4
 }
-
-# Lift the RF outputs from RF1
-foreach {k role} {1 sig 2 ref} {
-    set x [column_x $rf1 $k]
-    vwire metal1 $x [expr {[lindex [head_span $rf1 top] 1] - 0.5}] [expr {[set out_${role}_y] + 0.25}] 0.5
-    vias $x [set out_${role}_y] 1 2
-}
-
-# Link the two RF halves across their tops, so the middle node stays short
-foreach {role from to index} {ref 3 2 0 sig 4 1 1} {
-    head_track $rf1 $from top $index [column_x $rf2 $to]
-    vias [column_x $rf2 $to] [track_y $rf2 top $index] 1 2
-}
+vwire metal3 $trunk_shield [track_y $rs bottom 2] $vss_top_y 0.4
+vias $trunk_shield $vss_top_y 2 3
+vias $trunk_shield $in_shield_y 2 3
 
 # Take the RS inputs from columns 1 and 2, and both vss ends into the right dummy
 foreach {k role} {1 sig 2 ref} {
@@ -430,25 +471,29 @@ set last [expr {$rs_count - 1}]
 link $rs [expr {$last - 1}] $last bottom
 link $rs [expr {$last - 2}] $last bottom
 
-# Feed RB from the gap between the CCs, with pbias at the far end
-foreach {k role x} {1 sig -0.45 2 ref 0.45} {
+# Feed RB from the gap between the CCs, a vss shield between the two feeds,
+# with pbias at the far end
+foreach {k role x} {1 sig -0.75 2 ref 0.75} {
     head_track $rb $k top $k $x
     vias $x [set gp_${role}_y] 2 3
     vias $x [track_y $rb top $k] 2 3
     vwire metal3 $x [set gp_${role}_y] [track_y $rb top $k] 0.3
 }
+vwire metal3 0 $in_shield_y [track_y $rb top 1] 0.3
+vias 0 $in_shield_y 2 3
 set last [expr {$rb_count - 2}]
 link $rb [expr {$last - 1}] $last top
 set pbias_x [expr {[dict get $rb x] + [dict get $rb width] + 1.5}]
 head_track $rb $last top 1 $pbias_x
 
-# Buses
+# Buses, each running only as far as its last tap
 puts "tia_core: drawing buses and rails"
-set gp_edge [expr {max($cc_gap + $cc_width / 2.0, $p_x + $p_width) + 0.3}]
-hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [stripe_x $nmos 16] $out_sig_y 0.5
-hwire metal2 [expr {[column_x $rf1 2] - 0.25}] [stripe_x $nmos 12] $out_ref_y 0.5
-hwire metal2 [expr {$trunk_sig - 0.3}] [expr {$n_x + $n_width}] $in_sig_y 0.5
-hwire metal2 [expr {$trunk_ref - 0.3}] [expr {$n_x + $n_width}] $in_ref_y 0.5
+set gp_edge [expr {max($cc_gap + $cc_width / 2.0, $p_right_x + $p_width) + 0.3}]
+set n_end [expr {$n_x + $n_width}]
+hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [expr {max(0, [tcl::mathfunc::max {*}$drain_x(sig)]) + 0.16}] $out_sig_y 0.5
+hwire metal2 [expr {[column_x $rf1 3] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(ref)] + 0.16}] $out_ref_y 0.5
+hwire metal2 [expr {$trunk_sig - 0.3}] $n_end $in_sig_y 0.5
+hwire metal2 [expr {$trunk_ref - 0.3}] $n_end $in_ref_y 0.5
 hwire metal2 [expr {-$gp_edge}] $gp_edge $gp_sig_y 0.5
 hwire metal2 [expr {-$gp_edge}] $gp_edge $gp_ref_y 0.5
 
@@ -466,7 +511,12 @@ foreach x [list $frame_left $frame_right] {
     vwire metal2 $x $vss_bottom_y $vss_top_y 0.6
     vias $x $vss_bottom_y 1 2
 }
-hwire metal3 [expr {$p_x - 1.3}] [expr {$p_x + $p_width}] $vdd_y 1.0
+hwire metal3 [expr {$p_x - 1.3}] [expr {$p_right_x + $p_width}] $vdd_y 1.0
+
+# Shields, from frame to frame between the output buses and from the trunk
+# shield between the input buses
+hwire metal2 $frame_left $frame_right $out_shield_y 0.4
+hwire metal2 [expr {$trunk_shield - 0.3}] $frame_right $in_shield_y 0.4
 
 # Ports
 set label_x [expr {$trunk_ref + 2.0}]
@@ -479,11 +529,11 @@ port_label vdd metal3 [expr {$p_x + $p_width / 2.0}] $vdd_y
 port_label vss metal2 $label_x $vss_top_y
 
 # Name the PMOS gates, which the loop bench looks for
-net_label gp_sig metal2 0 $gp_sig_y
-net_label gp_ref metal2 0 $gp_ref_y
+net_label gp_sig metal2 [expr {-$gp_edge + 1.0}] $gp_sig_y
+net_label gp_ref metal2 [expr {-$gp_edge + 1.0}] $gp_ref_y
 
 # Record the inverter diffusions for the extracted netlist's sa and sb
-record_diffusions tia_core.islands [list MN ndiffusion MP pdiffusion]
+record_diffusions tia_core.islands [list MN ndiffusion MPL pdiffusion MPR pdiffusion]
 
 # Write the cell and count Magic's DRC errors
 select top cell
