@@ -6,15 +6,17 @@
 # finger's threshold with its distances to the diffusion ends (sa and sb),
 # so both TIAs must own the same set of distances, and their centroids must
 # coincide. The NMOS pairs go ABBA BAAB in one island. Four PMOS pairs cannot
-# do both in one island, so they take two equal islands, AB and BA.
+# do both in one island, so they take two equal islands, AB and BA. A dummy
+# sits wherever the two TIAs meet, to keep their gates apart.
 namespace eval fingers {
     variable islands {
         nfet {
-            {dummy sig sig ref ref ref ref sig sig ref ref sig sig sig sig ref ref dummy}
+            {dummy sig sig dummy ref ref ref ref dummy sig sig dummy ref ref
+                dummy sig sig sig sig dummy ref ref dummy}
         }
         pfet {
-            {dummy sig sig ref ref dummy dummy}
-            {dummy ref ref sig sig dummy dummy}
+            {dummy sig sig dummy ref ref dummy dummy}
+            {dummy ref ref dummy sig sig dummy dummy}
         }
     }
 

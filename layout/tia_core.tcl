@@ -14,7 +14,11 @@ set rs_length 485.0
 set rb_w 0.35
 set rb_length 270
 
-# Split RS and RB into an even number of equal segments, as ABBA needs
+# Shorten the signal's RF cross link from the dummy's ends by this much, to
+# balance the capacitance of the two middle nodes
+set rf_inner_trim 0.4
+
+# Split RS and RB into an even number of equal segments
 set rs_segments 8
 set rb_segments 4
 
@@ -282,8 +286,9 @@ proc mim_short {unit} {
 set row_top [expr {0.835 + $pmos_w + 0.74}]
 set out_ref_y [expr {$row_top + 0.925}]
 set out_shield_y [expr {$out_ref_y + 1.0}]
+set row_shield_y [expr {$out_ref_y - 1.0}]
 set out_sig_y [expr {$out_ref_y + 2.0}]
-set vss_top_y [expr {$out_sig_y + 2.1}]
+set vss_top_y [expr {$out_sig_y + 1.2}]
 set vdd_y [expr {$vss_top_y + 1.5}]
 set in_ref_y -0.95
 set gp_ref_y -1.95
@@ -294,7 +299,7 @@ set strap_y [expr {0.785 + $nmos_w / 2.0 - 0.2}]
 
 # Place the row of CF, the two PMOS islands and the NMOS island, outputs up
 # and inputs down
-set cf_count 6
+set cf_count 9
 set cf_pitch [expr {$cf_size + 1.6}]
 set cf_width [expr {($cf_count - 1) * $cf_pitch + $cf_size + 0.4}]
 set n_island [lindex [fingers::islands nfet] 0]
@@ -356,9 +361,11 @@ vias $x $strap_y 2 3
 vwire metal3 $x $strap_y $vss_top_y 0.6
 vias $x $vss_top_y 2 3
 
-# Place CF as dummy A B B A dummy, bottom plates up to the outputs and top plates down to the inputs
+# Place CF as dummy A dummy B dummy B dummy A dummy, so that every unit has
+# a dummy on either side, bottom plates up to the outputs and top plates
+# down to the inputs
 puts "tia_core: placing CF, CC and the resistor arrays"
-set cf_roles {dummy sig ref ref sig dummy}
+set cf_roles {dummy sig dummy ref dummy ref dummy sig dummy}
 for {set i 0} {$i < $cf_count} {incr i} {
     set x [expr {$cf_x + $i * $cf_pitch}]
     set unit [mim CF$i $x 1.5 $cf_size]
@@ -398,10 +405,11 @@ foreach {name side role} {CC_sig -1 sig CC_ref 1 ref} {
 }
 
 # Place RF in two arrays left of the row, each side a neighbour pair in
-# each: dummy A A B B dummy, then dummy B B A A dummy. Their tops sit low
-# enough for the two cross links above them.
+# each: dummy B B A A dummy, then dummy A A B B dummy. Their tops sit low
+# enough for the two cross links and the shield between them, under the
+# row's vss shield.
 set rf_width [expr {1.13 + 6 * $rf_w + 5 * 0.48}]
-set rf_bottom [expr {$row_top + 0.025 - $rf_length - 5.29 - 1.5}]
+set rf_bottom [expr {$row_top + 0.025 - $rf_length - 5.29 - 3.5}]
 set rf_right [expr {$cf_x - 5.64}]
 set channel 2.2
 set rf2 [resistors sky130_fd_pr__res_high_po_1p41 RF2 [expr {$rf_right - $rf_width}] $rf_bottom $rf_w $rf_length 6]
@@ -411,7 +419,9 @@ set trunk_sig [expr {$rf_right + 0.9}]
 set trunk_shield [expr {$rf_right + 2.15}]
 set trunk_ref [expr {$rf_right + 3.4}]
 
-# Place RS beside the input trunks and RB under CC_ref
+# Place RS beside the input trunks, and RB under the gap between the CCs,
+# each side's segments together. RB carries no DC current, so its matching
+# moves no offset, and keeping the sides apart keeps the PMOS gates apart.
 set array_top [expr {$cc_top - $cc_height - 2.6}]
 set rs_segment [expr {double($rs_length) / $rs_segments}]
 set rb_segment [expr {double($rb_length) / $rb_segments}]
@@ -419,44 +429,79 @@ set rs_count [expr {2 * $rs_segments + 2}]
 set rb_count [expr {2 * $rb_segments + 2}]
 set rs [resistors sky130_fd_pr__res_high_po_0p35 RS [expr {$trunk_ref + 1.5}] \
     [expr {$array_top - $rs_segment - 5.29}] $rs_w $rs_segment $rs_count]
-set rb [resistors sky130_fd_pr__res_high_po_0p35 RB 2.5 \
+set rb_x [expr {-(1.13 + $rb_count * $rb_w + ($rb_count - 1) * 0.48) / 2.0}]
+set rb [resistors sky130_fd_pr__res_high_po_0p35 RB $rb_x \
     [expr {$array_top - $rb_segment - 5.29}] $rb_w $rb_segment $rb_count]
 
 # Series chains and dummies
 puts "tia_core: wiring the resistors"
-foreach {array start} [list $rs bottom $rb top] {
-    chain $array $start
-}
+chain $rs bottom
 foreach array [list $rs $rb $rf1 $rf2] {
     dummies $array
 }
 
 # Chain RF: down and up the pair in RF1, across the tops, down and up the
-# pair in RF2. The signal's cross link runs outside the dummy's, so both
-# stay in met1.
+# pair in RF2, the dummy's link outside the signal's and both in met1. Each
+# side's output and input sit on the columns where the sides meet, and the
+# cross links on the others, so that no signal head touches a dummy-side
+# head of the middle node. The signal's link runs on past its ends to
+# weigh as much as the dummy's longer one.
 link $rf1 1 2 bottom
 link $rf1 3 4 bottom
 link $rf2 1 2 bottom
 link $rf2 3 4 bottom
-cross_link $rf1 4 $rf2 1 [expr {$rf_top + 0.35}]
-cross_link $rf1 2 $rf2 3 [expr {$rf_top + 1.05}]
+set inner_y [expr {$rf_top + 0.45}]
+set shield_y [expr {$rf_top + 1.2}]
+set outer_y [expr {$rf_top + 1.9}]
+set left [expr {[column_x $rf1 1] + 0.6}]
+set right [expr {[column_x $rf2 4] - 0.6}]
+cross_link $rf1 4 $rf2 1 $inner_y
+hwire metal1 [expr {$left + $rf_inner_trim}] [expr {$right - $rf_inner_trim}] $inner_y 0.6
+cross_link $rf1 1 $rf2 4 $outer_y
 
-# Lift the RF outputs from RF1, the dummy's in met2 across the signal's cross link
-set x [column_x $rf1 1]
-vwire metal1 $x [expr {$rf_top - 1.0}] [expr {$out_sig_y + 0.25}] 0.5
-vias $x $out_sig_y 1 2
-set x [column_x $rf1 3]
-vias $x [expr {$rf_top - 1.0}] 1 2
-vwire metal2 $x [expr {$rf_top - 1.0}] $out_ref_y 0.5
+# Shield the cross links from each other, tied up to the row's shield
+# through the channel, and shield the heads where the sides meet
+hwire metal1 $left $right $shield_y 0.3
+set x [expr {[dict get $rf2 x] - $channel / 2.0}]
+vias $x $shield_y 1 2
+vwire metal2 $x $shield_y $row_shield_y 0.3
+foreach array [list $rf1 $rf2] {
+    set x [expr {([column_x $array 2] + [column_x $array 3]) / 2.0}]
+    vwire metal1 $x [expr {$rf_top - 2.8}] $rf_top 0.14
+    rect mcon [expr {$x - 0.085}] [expr {$rf_top - 0.24}] [expr {$x + 0.085}] [expr {$rf_top - 0.07}]
+    rect metal1 [expr {$x - 0.115}] [expr {$rf_top - 0.3}] [expr {$x + 0.115}] [expr {$rf_top - 0.01}]
+    vwire metal1 $x [dict get $array y] [expr {[dict get $array y] + 2.8}] 0.14
+}
+
+# Lift the RF outputs from RF1 in met3 across the links and the row's
+# shield, a vss line between them
+foreach {k role} {2 ref 3 sig} {
+    set x [column_x $rf1 $k]
+    vias $x [expr {$rf_top - 1.0}] 1 3
+    vwire metal3 $x [expr {$rf_top - 1.0}] [set out_${role}_y] 0.6
+    vias $x [set out_${role}_y] 2 3
+}
+set x [expr {([column_x $rf1 2] + [column_x $rf1 3]) / 2.0}]
+vwire metal3 $x $rf_top $vss_top_y 0.3
+foreach y [list $row_shield_y $out_shield_y $vss_top_y] {
+    vias $x $y 2 3
+}
 
 # Run the input trunks from the top of RF2 down past RS in met3, a vss
-# shield between them
-foreach {role column index rs_column} {sig 4 0 1 ref 2 1 2} {
+# shield between them. The signal input leaves RF2 in met3 over the
+# dummy's heads with a met2 vss strip under it.
+set y [track_y $rf2 top 0]
+set x [column_x $rf2 2]
+vias $x $y 1 3
+hwire metal3 [expr {$x - 0.3}] $trunk_sig $y 0.5
+hwire metal2 [expr {$x + 0.6}] [expr {$trunk_shield + 0.2}] $y 0.8
+vias $trunk_shield $y 2 3
+head_track $rf2 3 top 2 $trunk_ref
+vias $trunk_ref [track_y $rf2 top 2] 2 3
+foreach {role top rs_column} [list sig $y 1 ref [track_y $rf2 top 2] 2] {
     set x [set trunk_$role]
     vias $x [set in_${role}_y] 2 3
-    head_track $rf2 $column top $index $x
-    vias $x [track_y $rf2 top $index] 2 3
-    vwire metal3 $x [track_y $rf2 top $index] [track_y $rs bottom $rs_column] 0.4
+    vwire metal3 $x $top [track_y $rs bottom $rs_column] 0.4
 }
 vwire metal3 $trunk_shield [track_y $rs bottom 2] $vss_top_y 0.4
 vias $trunk_shield $vss_top_y 2 3
@@ -471,29 +516,44 @@ set last [expr {$rs_count - 1}]
 link $rs [expr {$last - 1}] $last bottom
 link $rs [expr {$last - 2}] $last bottom
 
-# Feed RB from the gap between the CCs, a vss shield between the two feeds,
-# with pbias at the far end
-foreach {k role x} {1 sig -0.75 2 ref 0.75} {
-    head_track $rb $k top $k $x
+# Chain RB from its middle outwards, feed it from the gap between the CCs
+# with a vss shield between the two feeds, and join the two pbias ends
+# across the top, where pbias sits between the heads and the feeds
+set middle [expr {$rb_segments}]
+set rb_top [expr {[dict get $rb y] + [dict get $rb height]}]
+foreach {role direction x} {sig -1 -0.75 ref 1 0.75} {
+    set first [expr {$direction < 0 ? $middle : $middle + 1}]
+    set end bottom
+    for {set i 0} {$i < $rb_segments - 1} {incr i} {
+        set a [expr {$first + $i * $direction}]
+        link $rb $a [expr {$a + $direction}] $end
+        set end [expr {$end eq "top" ? "bottom" : "top"}]
+    }
+    head_track $rb $first top 0 $x
     vias $x [set gp_${role}_y] 2 3
-    vias $x [track_y $rb top $k] 2 3
-    vwire metal3 $x [set gp_${role}_y] [track_y $rb top $k] 0.3
+    vias $x [track_y $rb top 0] 2 3
+    vwire metal3 $x [set gp_${role}_y] [track_y $rb top 0] 0.3
 }
-vwire metal3 0 $in_shield_y [track_y $rb top 1] 0.3
+vwire metal3 0 $in_shield_y [expr {$rb_top + 0.5}] 0.3
 vias 0 $in_shield_y 2 3
-set last [expr {$rb_count - 2}]
-link $rb [expr {$last - 1}] $last top
+set x [expr {([column_x $rb $middle] + [column_x $rb [expr {$middle + 1}]]) / 2.0}]
+vwire metal1 $x [expr {$rb_top - 1.9}] $rb_top 0.14
+rect mcon [expr {$x - 0.085}] [expr {$rb_top - 0.24}] [expr {$x + 0.085}] [expr {$rb_top - 0.07}]
+rect metal1 [expr {$x - 0.115}] [expr {$rb_top - 0.3}] [expr {$x + 0.115}] [expr {$rb_top - 0.01}]
+vwire metal1 $x [dict get $rb y] [expr {[dict get $rb y] + 2.8}] 0.14
+set last [expr {2 * $rb_segments}]
 set pbias_x [expr {[dict get $rb x] + [dict get $rb width] + 1.5}]
-head_track $rb $last top 1 $pbias_x
+head_track $rb 1 top 1 $pbias_x
+vias [column_x $rb $last] [track_y $rb top 1] 1 2
 
 # Buses, each running only as far as its last tap
 puts "tia_core: drawing buses and rails"
 set gp_edge [expr {max($cc_gap + $cc_width / 2.0, $p_right_x + $p_width) + 0.3}]
 set n_end [expr {$n_x + $n_width}]
-hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [expr {max(0, [tcl::mathfunc::max {*}$drain_x(sig)]) + 0.16}] $out_sig_y 0.5
-hwire metal2 [expr {[column_x $rf1 3] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(ref)] + 0.16}] $out_ref_y 0.5
+hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(sig)] + 0.16}] $out_sig_y 0.5
+hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(ref)] + 0.16}] $out_ref_y 0.65
 hwire metal2 [expr {$trunk_sig - 0.3}] $n_end $in_sig_y 0.5
-hwire metal2 [expr {$trunk_ref - 0.3}] $n_end $in_ref_y 0.5
+hwire metal2 [expr {$trunk_ref - 0.3}] $n_end $in_ref_y 0.7
 hwire metal2 [expr {-$gp_edge}] $gp_edge $gp_sig_y 0.5
 hwire metal2 [expr {-$gp_edge}] $gp_edge $gp_ref_y 0.5
 
@@ -513,10 +573,17 @@ foreach x [list $frame_left $frame_right] {
 }
 hwire metal3 [expr {$p_x - 1.3}] [expr {$p_right_x + $p_width}] $vdd_y 1.0
 
-# Shields, from frame to frame between the output buses and from the trunk
-# shield between the input buses
+# Shields, from frame to frame around the output buses and from the trunk
+# shield around the input buses, so that each bus sees vss at the same
+# spacing on both sides
 hwire metal2 $frame_left $frame_right $out_shield_y 0.4
+hwire metal2 $frame_left $frame_right $row_shield_y 0.4
 hwire metal2 [expr {$trunk_shield - 0.3}] $frame_right $in_shield_y 0.4
+foreach y [list [expr {$in_sig_y - 1.0}] [expr {$in_ref_y + 1.0}]] {
+    hwire metal2 [expr {$trunk_shield - 0.3}] $frame_right $y 0.4
+    vias $trunk_shield $y 2 3
+}
+vias 0 [expr {$in_sig_y - 1.0}] 2 3
 
 # Ports
 set label_x [expr {$trunk_ref + 2.0}]
@@ -540,6 +607,7 @@ select top cell
 puts "tia_core: bounding box [box values]"
 save tia_core
 gds write tia_core.gds
+drc style drc(full)
 drc check
 drc count total
 quit -noprompt
