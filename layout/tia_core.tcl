@@ -134,6 +134,62 @@ proc gate_group {mos first last bus_y} {
     set x [expr {($x1 + $x2) / 2.0}]
     vwire metal1 $x 0.5 $bus_y 0.3
     vias $x $bus_y 1 2
+    return $x
+}
+
+# Record a vertical wire of one side, so that the other side's buses can
+# narrow where it crosses them
+proc crossing {role x y1 y2 width} {
+    global crossings
+    lappend crossings [list $role $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $width]
+}
+
+# Draw a bus and narrow it to 0.2 um under every wire of the other side that
+# crosses it, since the overlap at a crossing is most of the coupling left
+# between the two sides
+proc bus {role x1 x2 y width} {
+    global crossings
+    hwire metal2 $x1 $x2 $y $width
+    set other [expr {$role eq "sig" ? "ref" : "sig"}]
+    set taps {}
+    foreach wire $crossings {
+        lassign $wire wire_role x wire_y1 wire_y2
+        if {$wire_role eq $role && (abs($wire_y1 - $y) < 0.01 || abs($wire_y2 - $y) < 0.01)} {
+            lappend taps $x
+        }
+    }
+
+    # Find each neck, clear of the bus's own taps and ends
+    set necks {}
+    foreach wire $crossings {
+        lassign $wire wire_role x wire_y1 wire_y2 wire_width
+        if {$wire_role ne $other || $y < $wire_y1 || $y > $wire_y2 || $x < $x1 || $x > $x2} continue
+        set half [expr {min($wire_width / 2.0 + 0.75, $x - $x1 - 0.3, $x2 - $x - 0.3)}]
+        foreach tap $taps {
+            set half [expr {min($half, abs($tap - $x) - 0.5)}]
+        }
+        if {$half >= $wire_width / 2.0 + 0.1} {
+            lappend necks [list [expr {$x - $half}] [expr {$x + $half}]]
+        }
+    }
+
+    # Merge necks that nearly touch, so that no sliver of bus is left between them
+    set merged {}
+    foreach neck [lsort -real -index 0 $necks] {
+        if {[llength $merged] && [lindex $neck 0] - [lindex $merged end 1] < 0.3} {
+            lset merged end 1 [expr {max([lindex $merged end 1], [lindex $neck 1])}]
+        } else {
+            lappend merged $neck
+        }
+    }
+    foreach neck $merged {
+        lassign $neck low_x high_x
+        foreach {low high} [list [expr {$y - $width / 2.0}] [expr {$y - 0.1}] \
+                [expr {$y + 0.1}] [expr {$y + $width / 2.0}]] {
+            box values [grid $low_x] [grid $low] [grid $high_x] [grid $high]
+            erase metal2
+        }
+    }
 }
 
 # Tie a dummy gate to the ring below it
@@ -280,6 +336,8 @@ proc mim_short {unit} {
     rect metal4 [expr {$x + 0.6}] [expr {$y + $size}] [expr {$x + $size - 0.2}] [expr {$y + $size + 1.5}]
 }
 
+set crossings {}
+
 # Buses and rails (wire centres)
 # A vss shield runs between the two TIAs' buses on either side of the row,
 # so that neither side's input, PMOS gate or output couples into the other's.
@@ -339,11 +397,13 @@ foreach {mos island top} [list $nmos $n_island $n_top \
     }
     foreach role {sig ref} {
         foreach run [fingers::runs $island $role] {
-            gate_group $mos {*}$run [set ${gate_bus}_${role}_y]
+            set y [set ${gate_bus}_${role}_y]
+            crossing $role [gate_group $mos {*}$run $y] 0.5 $y 0.3
         }
         foreach k [fingers::drains $island $role] {
             drain_up $mos $k $top [set out_${role}_y]
             lappend drain_x($role) [stripe_x $mos $k]
+            crossing $role [stripe_x $mos $k] $top [set out_${role}_y] 0.23
         }
     }
     source_strap $mos [fingers::sources $island] $strap_y
@@ -380,7 +440,9 @@ for {set i 0} {$i < $cf_count} {incr i} {
     }
     vwire metal3 $cx [expr {$top - 0.3}] [set out_${role}_y] 0.6
     vias $cx [set out_${role}_y] 2 3
+    crossing $role $cx $top [set out_${role}_y] 0.6
     vwire metal4 $cx 2.2 [set in_${role}_y] 0.6
+    crossing $role $cx 2.2 [set in_${role}_y] 0.6
     vias $cx [set in_${role}_y] 2 4
 }
 
@@ -399,8 +461,10 @@ foreach {name side role} {CC_sig -1 sig CC_ref 1 ref} {
     set cx [expr {$side * ($cc_gap + $cc_width / 2.0)}]
     vwire metal3 $cx [expr {$cc_top - 0.3}] [set gp_${role}_y] 0.6
     vias $cx [set gp_${role}_y] 2 3
+    crossing $role $cx $cc_top [set gp_${role}_y] 0.6
     set lead [expr {$side * ($cc_gap + 0.7 * $cc_width)}]
     vwire metal4 $lead [expr {$cc_top - 0.8}] [set in_${role}_y] 0.6
+    crossing $role $lead $cc_top [set in_${role}_y] 0.6
     vias $lead [set in_${role}_y] 2 4
 }
 
@@ -435,17 +499,16 @@ set rb [resistors sky130_fd_pr__res_high_po_0p35 RB $rb_x \
 
 # Series chains and dummies
 puts "tia_core: wiring the resistors"
-chain $rs bottom
 foreach array [list $rs $rb $rf1 $rf2] {
     dummies $array
 }
 
 # Chain RF: down and up the pair in RF1, across the tops, down and up the
-# pair in RF2, the dummy's link outside the signal's and both in met1. Each
-# side's output and input sit on the columns where the sides meet, and the
-# cross links on the others, so that no signal head touches a dummy-side
-# head of the middle node. The signal's link runs on past its ends to
-# weigh as much as the dummy's longer one.
+# pair in RF2, the dummy's link outside the signal's and both in met1. In
+# RF1 the two outputs sit apart with the signal's middle node between them,
+# and in RF2 the two inputs meet, so that no signal head of the output or
+# the middle node touches a dummy-side head of either. The signal's link runs on
+# past its ends to weigh as much as the dummy's longer one.
 link $rf1 1 2 bottom
 link $rf1 3 4 bottom
 link $rf2 1 2 bottom
@@ -455,7 +518,7 @@ set shield_y [expr {$rf_top + 1.2}]
 set outer_y [expr {$rf_top + 1.9}]
 set left [expr {[column_x $rf1 1] + 0.6}]
 set right [expr {[column_x $rf2 4] - 0.6}]
-cross_link $rf1 4 $rf2 1 $inner_y
+cross_link $rf1 3 $rf2 1 $inner_y
 hwire metal1 [expr {$left + $rf_inner_trim}] [expr {$right - $rf_inner_trim}] $inner_y 0.6
 cross_link $rf1 1 $rf2 4 $outer_y
 
@@ -474,22 +537,18 @@ foreach array [list $rf1 $rf2] {
 }
 
 # Lift the RF outputs from RF1 in met3 across the links and the row's
-# shield, a vss line between them
-foreach {k role} {2 ref 3 sig} {
+# shield, with the signal's cross link between them
+foreach {k role} {2 ref 4 sig} {
     set x [column_x $rf1 $k]
     vias $x [expr {$rf_top - 1.0}] 1 3
     vwire metal3 $x [expr {$rf_top - 1.0}] [set out_${role}_y] 0.6
     vias $x [set out_${role}_y] 2 3
-}
-set x [expr {([column_x $rf1 2] + [column_x $rf1 3]) / 2.0}]
-vwire metal3 $x $rf_top $vss_top_y 0.3
-foreach y [list $row_shield_y $out_shield_y $vss_top_y] {
-    vias $x $y 2 3
+    crossing $role $x $rf_top [set out_${role}_y] 0.6
 }
 
-# Run the input trunks from the top of RF2 down past RS in met3, a vss
-# shield between them. The signal input leaves RF2 in met3 over the
-# dummy's heads with a met2 vss strip under it.
+# Run the input trunks from the top of RF2 down in met3, a vss shield
+# between them. The signal input leaves RF2 in met3 over the dummy's heads
+# with a met2 vss strip under it, and the dummy's trunk runs on down to RS.
 set y [track_y $rf2 top 0]
 set x [column_x $rf2 2]
 vias $x $y 1 3
@@ -498,23 +557,39 @@ hwire metal2 [expr {$x + 0.6}] [expr {$trunk_shield + 0.2}] $y 0.8
 vias $trunk_shield $y 2 3
 head_track $rf2 3 top 2 $trunk_ref
 vias $trunk_ref [track_y $rf2 top 2] 2 3
-foreach {role top rs_column} [list sig $y 1 ref [track_y $rf2 top 2] 2] {
-    set x [set trunk_$role]
-    vias $x [set in_${role}_y] 2 3
-    vwire metal3 $x $top [track_y $rs bottom $rs_column] 0.4
+vias $trunk_ref $in_ref_y 2 3
+vwire metal3 $trunk_ref [track_y $rf2 top 2] [track_y $rs top 1] 0.4
+crossing ref $trunk_ref [track_y $rf2 top 2] [track_y $rs top 1] 0.4
+vias $trunk_sig $in_sig_y 2 3
+vwire metal3 $trunk_sig $y [expr {$in_sig_y - 0.2}] 0.4
+vwire metal3 $trunk_shield [expr {$in_sig_y - 1.0}] $vss_top_y 0.4
+foreach y [list $vss_top_y $in_shield_y [expr {$in_ref_y + 1.0}] [expr {$in_sig_y - 1.0}]] {
+    vias $trunk_shield $y 2 3
 }
-vwire metal3 $trunk_shield [track_y $rs bottom 2] $vss_top_y 0.4
-vias $trunk_shield $vss_top_y 2 3
-vias $trunk_shield $in_shield_y 2 3
 
-# Take the RS inputs from columns 1 and 2, and both vss ends into the right dummy
-foreach {k role} {1 sig 2 ref} {
-    head_track $rs $k bottom $k [set trunk_$role]
-    vias [set trunk_$role] [track_y $rs bottom $k] 2 3
+# Chain RS from the top, each side's segments together: the dummy's from
+# column 1 next to its trunk, the signal's from the middle, fed from its bus
+# straight above. RS sets the level shift from its ratio to RF, whose
+# random mismatch is the same either way, and no drawn gradient reaches it.
+set rs_top [expr {[dict get $rs y] + [dict get $rs height]}]
+foreach {role first} [list ref 1 sig [expr {$rs_segments + 1}]] {
+    set end bottom
+    for {set i 0} {$i < $rs_segments - 1} {incr i} {
+        set a [expr {$first + $i}]
+        link $rs $a [expr {$a + 1}] $end
+        set end [expr {$end eq "top" ? "bottom" : "top"}]
+    }
+    set x [column_x $rs [expr {$first + $rs_segments - 1}]]
+    rect locali [expr {$x - $rs_w / 2.0}] [expr {$rs_top - 0.6}] [expr {$x + $rs_w / 2.0}] $rs_top
 }
-set last [expr {$rs_count - 1}]
-link $rs [expr {$last - 1}] $last bottom
-link $rs [expr {$last - 2}] $last bottom
+head_track $rs 1 top 1 $trunk_ref
+vias $trunk_ref [track_y $rs top 1] 2 3
+set x [column_x $rs [expr {$rs_segments + 1}]]
+vias $x [track_y $rs top 1] 1 3
+vias $x $in_sig_y 2 3
+vwire metal3 $x $in_sig_y [track_y $rs top 1] 0.4
+set x [expr {([column_x $rs $rs_segments] + [column_x $rs [expr {$rs_segments + 1}]]) / 2.0}]
+vwire metal1 $x [dict get $rs y] [expr {[dict get $rs y] + 2.8}] 0.14
 
 # Chain RB from its middle outwards, feed it from the gap between the CCs
 # with a vss shield between the two feeds, and join the two pbias ends
@@ -533,6 +608,7 @@ foreach {role direction x} {sig -1 -0.75 ref 1 0.75} {
     vias $x [set gp_${role}_y] 2 3
     vias $x [track_y $rb top 0] 2 3
     vwire metal3 $x [set gp_${role}_y] [track_y $rb top 0] 0.3
+    crossing $role $x [set gp_${role}_y] [track_y $rb top 0] 0.3
 }
 vwire metal3 0 $in_shield_y [expr {$rb_top + 0.5}] 0.3
 vias 0 $in_shield_y 2 3
@@ -550,12 +626,12 @@ vias [column_x $rb $last] [track_y $rb top 1] 1 2
 puts "tia_core: drawing buses and rails"
 set gp_edge [expr {max($cc_gap + $cc_width / 2.0, $p_right_x + $p_width) + 0.3}]
 set n_end [expr {$n_x + $n_width}]
-hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(sig)] + 0.16}] $out_sig_y 0.5
-hwire metal2 [expr {[column_x $rf1 1] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(ref)] + 0.16}] $out_ref_y 0.65
-hwire metal2 [expr {$trunk_sig - 0.3}] $n_end $in_sig_y 0.5
-hwire metal2 [expr {$trunk_ref - 0.3}] $n_end $in_ref_y 0.7
-hwire metal2 [expr {-$gp_edge}] $gp_edge $gp_sig_y 0.5
-hwire metal2 [expr {-$gp_edge}] $gp_edge $gp_ref_y 0.5
+bus sig [expr {[column_x $rf1 1] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(sig)] + 0.16}] $out_sig_y 0.5
+bus ref [expr {[column_x $rf1 1] - 0.25}] [expr {[tcl::mathfunc::max {*}$drain_x(ref)] + 0.16}] $out_ref_y 0.65
+bus sig [expr {$trunk_sig - 0.3}] $n_end $in_sig_y 0.5
+bus ref [expr {$trunk_ref - 0.3}] $n_end $in_ref_y 0.7
+bus sig [expr {-$gp_edge}] $gp_edge $gp_sig_y 0.5
+bus ref [expr {-$gp_edge}] $gp_edge $gp_ref_y 0.5
 
 # Frame the cell in vss, met1 along the bottom and met2 elsewhere
 set lowest [expr {min($rf_bottom, [dict get $rs y], [dict get $rb y])}]
