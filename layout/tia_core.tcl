@@ -164,7 +164,7 @@ proc bus {role x1 x2 y width} {
     foreach wire $crossings {
         lassign $wire wire_role x wire_y1 wire_y2 wire_width
         if {$wire_role ne $other || $y < $wire_y1 || $y > $wire_y2 || $x < $x1 || $x > $x2} continue
-        set half [expr {min($wire_width / 2.0 + 0.75, $x - $x1 - 0.3, $x2 - $x - 0.3)}]
+        set half [expr {min($wire_width / 2.0 + 1.25, $x - $x1 - 0.3, $x2 - $x - 0.3)}]
         foreach tap $taps {
             set half [expr {min($half, abs($tap - $x) - 0.5)}]
         }
@@ -438,11 +438,11 @@ for {set i 0} {$i < $cf_count} {incr i} {
         vias $cx $vss_top_y 2 3
         continue
     }
-    vwire metal3 $cx [expr {$top - 0.3}] [set out_${role}_y] 0.6
+    vwire metal3 $cx [expr {$top - 0.3}] [set out_${role}_y] 0.4
     vias $cx [set out_${role}_y] 2 3
-    crossing $role $cx $top [set out_${role}_y] 0.6
-    vwire metal4 $cx 2.2 [set in_${role}_y] 0.6
-    crossing $role $cx 2.2 [set in_${role}_y] 0.6
+    crossing $role $cx $top [set out_${role}_y] 0.4
+    vwire metal4 $cx 2.2 [set in_${role}_y] 0.4
+    crossing $role $cx 2.2 [set in_${role}_y] 0.4
     vias $cx [set in_${role}_y] 2 4
 }
 
@@ -541,9 +541,16 @@ foreach array [list $rf1 $rf2] {
 foreach {k role} {2 ref 4 sig} {
     set x [column_x $rf1 $k]
     vias $x [expr {$rf_top - 1.0}] 1 3
-    vwire metal3 $x [expr {$rf_top - 1.0}] [set out_${role}_y] 0.6
+    vwire metal3 $x [expr {$rf_top - 1.0}] [set out_${role}_y] 0.4
     vias $x [set out_${role}_y] 2 3
-    crossing $role $x $rf_top [set out_${role}_y] 0.6
+    crossing $role $x $rf_top [set out_${role}_y] 0.4
+}
+
+# Rise a vss line in met3 between the two lifts, above the signal's middle node
+set x [column_x $rf1 3]
+vwire metal3 $x $rf_top $vss_top_y 0.3
+foreach y [list $row_shield_y $out_shield_y $vss_top_y] {
+    vias $x $y 2 3
 }
 
 # Run the input trunks from the top of RF2 down in met3, a vss shield
