@@ -22,7 +22,7 @@ set rf_inner_trim 0.4
 set rs_segments 8
 set rb_segments 4
 
-source layout/fingers.tcl
+source scripts/fingers.tcl
 cd build/layout
 load tia_core -silent
 

@@ -243,16 +243,55 @@ proc extracted::netlist {ext_text spice_text islands_text} {
     return $text
 }
 
+# Return {model gate} -> sorted {smaller larger} distances of every MOS line
+# in a netlist that carries sa and sb, leaving out the dummies
+proc extracted::ends {text} {
+    variable diffusions
+    set ends {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || ![dict exists $diffusions [lindex $words 5]]} continue
+        lassign $words name drain gate source bulk model
+        if {$gate in {vss vdd}} continue
+        set sa [parameter $words sa]
+        set sb [parameter $words sb]
+        dict lappend ends [list $model $gate] \
+            [format "%.2f %.2f" [expr {min($sa, $sb)}] [expr {max($sa, $sb)}]]
+    }
+    dict for {key values} $ends {
+        dict set ends $key [lsort $values]
+    }
+    return $ends
+}
+
+# Check that the drawn fingers see the diffusion ends that the schematic core carries
+proc extracted::check_ends {text schematic} {
+    set drawn [ends $text]
+    set written [ends $schematic]
+    if {![dict size $written]} {
+        error "extracted: the schematic core carries no sa and sb"
+    }
+    foreach key [lsort -unique [concat [dict keys $drawn] [dict keys $written]]] {
+        set a [expr {[dict exists $drawn $key] ? [dict get $drawn $key] : {}}]
+        set b [expr {[dict exists $written $key] ? [dict get $written $key] : {}}]
+        if {$a ne $b} {
+            error "extracted: the drawn [join $key { gated by }] fingers see diffusion ends [join $a {, }], the schematic core [join $b {, }]"
+        }
+    }
+}
+
 proc extracted::main {folder} {
     set text [netlist [read_file [file join $folder tia_core_flat.ext]] \
         [read_file [file join $folder tia_core_flat.spice]] \
         [read_file [file join $folder tia_core.islands]]]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    check_ends $text [read_file [file join $root cells tia_core.spice]]
     set output [file join $folder tia_core.spice]
     set channel [open $output w]
     puts -nonewline $channel $text
     close $channel
     set count [regexp -all -line {^XM[0-9]+ } $text]
-    puts "extracted: wrote $output, $count MOS with sa and sb"
+    puts "extracted: wrote $output, $count MOS with sa and sb as the schematic core carries them"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

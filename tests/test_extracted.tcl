@@ -69,3 +69,21 @@ case "extracted: a missing port fails" {
 case "extracted: a missing file fails" {
     expect_error {extracted::main [file join $cases empty]} "*cannot read*"
 }
+
+case "extracted: drawn ends that match the schematic core pass, in either order" {
+    set drawn "XM1 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.6 sa=1.18 sb=3.85\nXM2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.6 sa=0.29 sb=4.74\n"
+    set schematic "XMN1_sig out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 sa=3.85 sb=1.18\n"
+    extracted::check_ends $drawn $schematic
+}
+
+case "extracted: drawn ends unlike the schematic core's fail" {
+    set drawn "XM1 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.6 sa=1.18 sb=3.85\n"
+    set schematic "XMN1_sig out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 sa=2.07 sb=2.96\n"
+    expect_error {extracted::check_ends $drawn $schematic} "*in_sig fingers see diffusion ends 1.18 3.85, the schematic core 2.07 2.96"
+}
+
+case "extracted: a schematic core without sa and sb fails" {
+    set drawn "XM1 out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.6 sa=1.18 sb=3.85\n"
+    expect_error {extracted::check_ends $drawn "XMN1_sig out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 sa=1.18\n"} "*no sb*"
+    expect_error {extracted::check_ends $drawn "XMN1_sig out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6\n"} "*no sa*"
+}

@@ -48,10 +48,14 @@ proc fingers::distances {island l} {
 }
 
 # Return {sa sb} of every finger of one role, the smaller distance first,
-# sorted, so that a list serves as the role's set of distances
-proc fingers::ends {kind l role} {
+# sorted, so that a list serves as the role's set of distances. A list of
+# islands may stand in for the plan's.
+proc fingers::ends {kind l role {plan ""}} {
     set result {}
-    foreach island [islands $kind] {
+    if {$plan eq ""} {
+        set plan [islands $kind]
+    }
+    foreach island $plan {
         foreach finger $island pair [distances $island $l] {
             if {$finger eq $role} {
                 lappend result [list [format %.3f [::tcl::mathfunc::min {*}$pair]] \
