@@ -1,4 +1,4 @@
-core_ac: drawn core alone, transimpedance of out_sig - out_ref, its two halves and the dummy's share
+core_ac: drawn core alone, offset and transimpedance of out_sig - out_ref, its two halves and the dummy's share
 .include cells/tia_core.spice
 
 * supply
@@ -41,6 +41,12 @@ Cloadrb out_ref_b 0 0.5p
 
 .control
 save out_sig out_ref out_sig_a out_ref_b
+
+* systematic offset of the core alone, no mismatch drawn
+op
+let offset_mv = (v(out_sig)-v(out_ref))*1000
+echo "offset_mv = $&offset_mv"
+
 ac dec 50 1k 1g
 let zt_core = v(out_sig)-v(out_ref)
 meas ac zt find vm(zt_core) at=10k
@@ -64,5 +70,21 @@ let halves = (v(out_sig_a)-v(out_ref_b))/v(out_sig_a)
 meas ac halves_20m find vm(halves) at=20e6
 let halves_difference_pct = 100*halves_20m
 echo "halves_difference_pct = $&halves_difference_pct"
+
+* the same core with each MIM's own plates taken out of the extraction
+* Magic counts the met4 over a MIM's bottom plate on top of the model's value.
+alter c.xcore.cplate_in_sig_out_sig = 0
+alter c.xcore.cplate_in_ref_out_ref = 0
+alter c.xcore.cplate_in_sig_gp_sig = 0
+alter c.xcore.cplate_in_ref_gp_ref = 0
+ac dec 50 1k 1g
+let zt_core = v(out_sig)-v(out_ref)
+meas ac zt_plates find vm(zt_core) at=10k
+meas ac zmax_plates max vm(zt_core) from=1k to=1g
+meas ac f3db_plates when vm(zt_core)=zt_plates/1.4125375 fall=1
+let bandwidth_without_plates_mhz = f3db_plates/1e6
+let peaking_without_plates_db = 20*log10(zmax_plates/zt_plates)
+echo "bandwidth_without_plates_mhz = $&bandwidth_without_plates_mhz"
+echo "peaking_without_plates_db = $&peaking_without_plates_db"
 .endc
 .end

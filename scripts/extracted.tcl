@@ -153,6 +153,93 @@ proc extracted::mos_line {name device} {
     return $line
 }
 
+# Read a capacitance as Magic writes it (1.05f, 0.59p) in farads
+proc extracted::farads {value} {
+    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 "" 1}
+    if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpn]?)$} $value -> number unit]} {
+        error "extracted: cannot read capacitance '$value'"
+    }
+    return [expr {$number * [dict get $scales $unit]}]
+}
+
+# Return the plate-to-plate capacitance that Magic adds to a lone MIM unit,
+# from its netlist, as {w l farads}
+proc extracted::lone_plate {text} {
+    set unit {}
+    set couplings {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
+        if {[string match -nocase x* [lindex $words 0]] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+            if {[llength $unit]} {
+                error "extracted: a lone MIM netlist holds two units"
+            }
+            set unit [list [lsort [lrange $words 1 2]] [format %.3f [parameter $words w]] [format %.3f [parameter $words l]]]
+        } elseif {[string match -nocase c* [lindex $words 0]] && [llength $words] == 4} {
+            lappend couplings [list [lsort [lrange $words 1 2]] [farads [lindex $words 3]]]
+        }
+    }
+    if {![llength $unit]} {
+        error "extracted: a lone MIM netlist holds no unit"
+    }
+    lassign $unit nets w l
+    foreach coupling $couplings {
+        if {[lindex $coupling 0] eq $nets} {
+            return [list $w $l [lindex $coupling 1]]
+        }
+    }
+    error "extracted: the lone $w x $l um MIM has no plate-to-plate capacitance"
+}
+
+# Split each MIM's own plate-to-plate capacitance out of Magic's coupling
+# between its two nets, into an element named Cplate_TOP_BOTTOM that a bench
+# can set to zero
+proc extracted::split_plates {lines plates} {
+    set pairs {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]] || [lindex $words 3] ne "sky130_fd_pr__cap_mim_m3_1"} continue
+        lassign $words name top bottom
+        if {$top eq $bottom} continue
+        set key [list [format %.3f [parameter $words w]] [format %.3f [parameter $words l]]]
+        if {![dict exists $plates $key]} {
+            error "extracted: no lone unit of the [join $key { x }] um MIM $name"
+        }
+        set pair [list $top $bottom]
+        set sum [expr {[dict exists $pairs $pair] ? [dict get $pairs $pair] : 0.0}]
+        dict set pairs $pair [expr {$sum + [dict get $plates $key]}]
+    }
+
+    # Take each pair's plates out of its coupling
+    set result {}
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $words 0]] && [llength $words] == 4} {
+            dict for {pair value} $pairs {
+                if {[lsort $pair] ne [lsort [lrange $words 1 2]]} continue
+                if {[dict exists $found $pair]} {
+                    error "extracted: Magic's netlist couples [join $pair { and }] twice"
+                }
+                set left [expr {[farads [lindex $words 3]] - $value}]
+                if {$left < 0} {
+                    error "extracted: Magic's coupling between [join $pair { and }] is less than its MIM plates"
+                }
+                lset words 3 [format %.6gf [expr {$left * 1e15}]]
+                set line [join $words]
+                dict set found $pair 1
+            }
+        }
+        lappend result $line
+    }
+    dict for {pair value} $pairs {
+        if {![dict exists $found $pair]} {
+            error "extracted: Magic's netlist has no coupling between [join $pair { and }]"
+        }
+        lappend result [format "Cplate_%s %s %s %.6gf" [join $pair _] {*}$pair [expr {$value * 1e15}]]
+    }
+    return $result
+}
+
 # Describe a MOS by its connection and size, for comparing two netlists
 proc extracted::signature {model drain gate source bulk w l} {
     return [list $model $gate [lsort [list $drain $source]] $bulk \
@@ -168,8 +255,10 @@ proc extracted::parameter {words key} {
     error "extracted: no $key in '[join $words]'"
 }
 
-# The whole netlist: Magic's, each MOS written again from the .ext with its sa and sb
-proc extracted::netlist {ext_text spice_text islands_text} {
+# The whole netlist: Magic's, each MOS written again from the .ext with its
+# sa and sb, and each MIM's own plates split out of the coupling (plates maps
+# {w l} of a unit to its lone plate-to-plate capacitance)
+proc extracted::netlist {ext_text spice_text islands_text {plates {}}} {
     variable ports
     variable diffusions
     set islands [islands $islands_text]
@@ -238,7 +327,7 @@ proc extracted::netlist {ext_text spice_text islands_text} {
     foreach device $devices {
         append text [mos_line XM[incr index] $device]\n
     }
-    append text [join $kept \n]\n
+    append text [join [split_plates $kept $plates] \n]\n
     append text ".ends\n"
     return $text
 }
@@ -281,9 +370,14 @@ proc extracted::check_ends {text schematic} {
 }
 
 proc extracted::main {folder} {
+    set plates {}
+    foreach path [lsort [glob -nocomplain -directory $folder mim_*.spice]] {
+        lassign [lone_plate [read_file $path]] w l value
+        dict set plates [list $w $l] $value
+    }
     set text [netlist [read_file [file join $folder tia_core_flat.ext]] \
         [read_file [file join $folder tia_core_flat.spice]] \
-        [read_file [file join $folder tia_core.islands]]]
+        [read_file [file join $folder tia_core.islands]] $plates]
     set root [file dirname [file dirname [file normalize [info script]]]]
     check_ends $text [read_file [file join $root cells tia_core.spice]]
     set output [file join $folder tia_core.spice]

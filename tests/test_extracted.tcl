@@ -87,3 +87,39 @@ case "extracted: a schematic core without sa and sb fails" {
     expect_error {extracted::check_ends $drawn "XMN1_sig out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6 sa=1.18\n"} "*no sb*"
     expect_error {extracted::check_ends $drawn "XMN1_sig out_sig in_sig vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.6\n"} "*no sa*"
 }
+
+case "extracted: reads Magic's capacitances with their units" {
+    expect_near [extracted::farads 1.05384f] 1.05384e-15 1e-21
+    expect_near [extracted::farads 0.58957p] 0.58957e-12 1e-18
+    expect_near [extracted::farads 14110.6a] 14.1106e-15 1e-21
+    expect_error {extracted::farads 1.2x} "*cannot read capacitance*"
+}
+
+case "extracted: a lone MIM unit gives its plate-to-plate capacitance" {
+    set text "X0 unit/c1_n448# unit/m3_n488# sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02\nC0 unit/c1_n448# unit/m3_n488# 1.05384f\nC1 unit/c1_n448# VSUBS 0.27717f \$ **FLOATING\n"
+    lassign [extracted::lone_plate $text] w l value
+    expect_equal "$w $l" "3.020 3.020"
+    expect_near $value 1.05384e-15 1e-21
+    expect_error {extracted::lone_plate [string map {C0 "* C0"} $text]} "*no plate-to-plate*"
+    expect_error {extracted::lone_plate "C0 a b 1f\n"} "*holds no unit*"
+}
+
+case "extracted: each MIM's plates leave its coupling for their own element" {
+    set lines [list "X1 in_sig out_sig sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" \
+        "X2 in_sig out_sig sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" \
+        "X3 vss vss sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" \
+        "C4 out_sig in_sig 5.5f" "C5 in_sig vss 2f"]
+    expect_equal [extracted::split_plates $lines {{3.020 3.020} 1.0e-15}] [list \
+        "X1 in_sig out_sig sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" \
+        "X2 in_sig out_sig sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" \
+        "X3 vss vss sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" \
+        "C4 out_sig in_sig 3.5f" "C5 in_sig vss 2f" \
+        "Cplate_in_sig_out_sig in_sig out_sig 2f"]
+}
+
+case "extracted: plates larger than the coupling, or a unit of no known size, fail" {
+    set lines [list "X1 in_sig out_sig sky130_fd_pr__cap_mim_m3_1 l=3.02 w=3.02" "C4 in_sig out_sig 0.5f"]
+    expect_error {extracted::split_plates $lines {{3.020 3.020} 1.0e-15}} "*less than its MIM plates*"
+    expect_error {extracted::split_plates $lines {{24.500 24.500} 53e-15}} "*no lone unit of the 3.020 x 3.020 um MIM X1*"
+    expect_error {extracted::split_plates [lrange $lines 0 0] {{3.020 3.020} 1.0e-15}} "*no coupling between in_sig and out_sig*"
+}
