@@ -40,7 +40,7 @@ Cloadsb out_sig_b 0 0.5p
 Cloadrb out_ref_b 0 0.5p
 
 .control
-save out_sig out_ref out_sig_a out_ref_b
+save out_sig out_ref out_sig_a out_ref_a out_ref_b
 
 * systematic offset of the core alone, no mismatch drawn
 op
@@ -70,6 +70,19 @@ let halves = (v(out_sig_a)-v(out_ref_b))/v(out_sig_a)
 meas ac halves_20m find vm(halves) at=20e6
 let halves_difference_pct = 100*halves_20m
 echo "halves_difference_pct = $&halves_difference_pct"
+
+* largest out_sig - out_ref of the copy with equal inputs for 10 mV on the supply
+alter @iph[acmag] = 0
+alter @ia[acmag] = 0
+alter @ib[acmag] = 0
+alter @vdd[acmag] = 0.01
+ac dec 50 1k 1g
+let supply_difference = v(out_sig_a)-v(out_ref_a)
+meas ac supply_peak max vm(supply_difference) from=1k to=1g
+let supply_difference_uv = supply_peak*1e6
+echo "supply_difference_uv = $&supply_difference_uv"
+alter @vdd[acmag] = 0
+alter @iph[acmag] = 1
 
 * the same core with each MIM's own plates taken out of the extraction
 * Magic counts the met4 over a MIM's bottom plate on top of the model's value.
