@@ -24,7 +24,7 @@ PMOS         two diffusions: d A2 d B2 d d, then d B2 d A2 d d  8 fingers 10/0.3
 CF           d A d B d B d A d                                  4 MIM units 3.02 x 3.02 um
 CC           two units side by side, mirrored                   2 MIM 24.5 x 24.5 um
 RF           two arrays: d B B A A d, then d A A B B d          8 segments 1.41 x 110.6 um
-RS           d A8 B8 d                                          16 segments 0.35 x 60.625 um
+RS           d B8 A8 d                                          16 segments 0.35 x 60.625 um
 RB           d A4 B4 d, under the gap between the CCs           8 segments 0.35 x 67.5 um
 ===========  =================================================  ==========================
 
@@ -63,7 +63,7 @@ far links of the ABBA order, which ran over the other side's heads.
 Every bus of one side has vss at the same spacing on both sides: from the
 row up, a row shield, ``out_ref``, a shield, ``out_sig`` and the vss rail;
 from the row down, a shield, ``in_ref``, ``gp_ref``, a shield, ``gp_sig``,
-``in_sig`` and a shield over the CCs. A bus is narrowed to 0.2 um for 0.75
+``in_sig`` and a shield over the CCs. A bus is narrowed to 0.2 um for 1.25
 um either side of every wire of the other side that crosses it, because the
 overlap at a crossing was most of the coupling left between the two sides.
 ``out_ref`` is drawn 0.65 um wide and ``in_ref`` 0.7 um, against 0.5 um for

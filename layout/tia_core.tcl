@@ -258,16 +258,16 @@ proc head_track {array k end index x2} {
     hwire metal2 [expr {$x1 - 0.25}] $x2 $y 0.5
 }
 
-# Link two heads: neighbours in met1, others over a met2 track
+# Link two neighbouring heads in met1
 proc link {array a b end} {
-    if {abs($a - $b) == 1} {
-        lassign [head_span $array $end] y1 y2
-        set half [expr {[dict get $array w] / 2.0 - 0.05}]
-        rect metal1 [expr {[column_x $array $a] - $half}] $y1 [expr {[column_x $array $b] + $half}] $y2
-    } else {
-        head_track $array $a $end 0 [column_x $array $b]
-        vias [column_x $array $b] [track_y $array $end 0] 1 2
+    if {abs($a - $b) != 1} {
+        error "tia_core: columns $a and $b are no neighbours"
     }
+    lassign [head_span $array $end] y1 y2
+    set half [expr {[dict get $array w] / 2.0 - 0.05}]
+    set x1 [column_x $array [expr {min($a, $b)}]]
+    set x2 [column_x $array [expr {max($a, $b)}]]
+    rect metal1 [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
 }
 
 # Link two arrays' top heads over their tops in met1, at height y
@@ -277,25 +277,6 @@ proc cross_link {array1 a array2 b y} {
         vwire metal1 $x [expr {[lindex [head_span $array top] 1] - 0.5}] [expr {$y + 0.15}] 0.3
     }
     hwire metal1 [expr {[column_x $array1 $a] - 0.15}] [expr {[column_x $array2 $b] + 0.15}] $y 0.3
-}
-
-# Chain each side's bodies in series, entering at the given end
-proc chain {array start} {
-    set count [expr {[dict get $array count] - 2}]
-    foreach side {A B} {
-        set columns {}
-        for {set i 1} {$i <= $count} {incr i} {
-            set is_a [expr {$i % 4 == 1 || $i % 4 == 0}]
-            if {($side eq "A") == $is_a} {
-                lappend columns $i
-            }
-        }
-        set end [expr {$start eq "top" ? "bottom" : "top"}]
-        foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
-            link $array $a $b $end
-            set end [expr {$end eq "top" ? "bottom" : "top"}]
-        }
-    }
 }
 
 # Tie the dummy bodies: top heads to the ring in li, bottom heads down to the vss plate
@@ -336,6 +317,7 @@ proc mim_short {unit} {
     rect metal4 [expr {$x + 0.6}] [expr {$y + $size}] [expr {$x + $size - 0.2}] [expr {$y + $size + 1.5}]
 }
 
+# Wires that cross a bus of the other side, filled in as they are drawn
 set crossings {}
 
 # Buses and rails (wire centres)
