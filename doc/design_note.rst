@@ -6,7 +6,7 @@ leaves a small transimpedance error, and CF puts a zero in its loop that
 damps the peaking of the loop's two poles. Both are derived below and set
 beside simulation. Every figure quoted comes from
 ``sweeps/design_note.txt``, which ``make note`` (``scripts/note.tcl``)
-writes. The last run made 38 simulations, one at a time, in 58 s of wall
+writes. The last run made 38 simulations, one at a time, in 63 s of wall
 time.
 
 Every run is ``signoff sim ... --schematic``. The core is therefore the
@@ -54,7 +54,7 @@ body. Well above the coupling corner f_c = 1/(2 pi RB C_gp)::
 
     v(gp) = k_g v(in) + k_d v(out),   k_g = CC/C_gp,   k_d = C_gd,p/C_gp
 
-At tt, C_gp = 1.287 pF, k_g = 0.945, k_d = 0.0022 and f_c = 454 kHz. f_c
+At tt, C_gp = 1.286 pF, k_g = 0.945, k_d = 0.0022 and f_c = 454 kHz. f_c
 runs from 379 kHz (slow_cold) to 561 kHz (fast_hot). Below f_c, RB holds
 ``gp`` at pbias and only the NMOS amplifies.
 
@@ -94,7 +94,7 @@ joins RS as k_g^2/RB::
     A_high = (gm_n + k_g gm_p - 1/RF)/(gds_n + gds_p + k_d gm_p + 1/RF)
     1/RS  ->  1/RS + k_g^2/RB                      (above the corner)
 
-The pedestal sinks on the input add their gds (7 nS) to 1/RS in both
+The pedestal sinks on the input add their gds (10 nS) to 1/RS in both
 regions. gm and gds are the sums over the eight NMOS and four PMOS fingers
 at the operating point. RF and RS are read from their DC current in the
 circuit, which includes the body's temperature coefficient. RB carries no
@@ -109,16 +109,16 @@ Figures from part 1 of the record. The "10 kHz" column is the deck's
 corner      gm_n   gm_p   go     RF      RS      A_low  Zt_low    10 kHz,   diff.
             mS     mS     uS     kOhm    kOhm           formula   tia_op
 ==========  =====  =====  =====  ======  ======  =====  ========  ========  =======
-tt          1.408  0.929  24.71  103.00  490.25  40.62  100.017   100.023   -0.006 %
-ss          1.385  0.912  23.68  102.20  474.32  41.09  99.264    99.269    -0.005 %
-ff          1.434  0.948  25.93  103.81  507.30  40.06  100.776   100.783   -0.007 %
-slow_cold   1.514  1.025  25.69  113.05  524.70  43.57  109.982   109.989   -0.007 %
-fast_hot    1.361  0.899  25.37  91.44   446.84  37.18  88.569    88.574    -0.006 %
+tt          1.368  0.906  24.05  103.00  490.25  40.23  99.989    99.995    -0.006 %
+ss          1.346  0.890  23.04  102.20  474.32  40.69  99.235    99.241    -0.005 %
+ff          1.393  0.924  25.24  103.81  507.30  39.68  100.748   100.754   -0.006 %
+slow_cold   1.462  0.996  24.87  113.05  524.70  43.11  109.949   109.956   -0.007 %
+fast_hot    1.327  0.879  24.78  91.44   446.84  36.85  88.543    88.548    -0.005 %
 ==========  =====  =====  =====  ======  ======  =====  ========  ========  =======
 
-The ``ac`` bench, on the same netlist, reads 100.023, 99.269, 100.782,
-109.989 and 88.574 kOhm at the same corners, the deck's figures to within
-1 ohm. The formula holds to 0.007 % at every corner. The finite gain
+The ``ac`` bench, on the same netlist, reads 99.995, 99.241, 100.754,
+109.956 and 88.548 kOhm at the same corners, the deck's figures to within
+0.1 ohm. The formula holds to 0.007 % at every corner. The finite gain
 costs 2.9 % at tt (Zt = 0.971 RF). RS in the kit's model is 0.49 MOhm at tt, so RF/RS = 0.21.
 
 In the band:
@@ -128,28 +128,30 @@ corner      A_high  Zt_high   Zt at 2 MHz,    2 MHz,   2 MHz,    fc
                     plateau   three-node      pbias    tia_op    kHz
                               model           held
 ==========  ======  ========  ==============  =======  ========  =========
-tt          62.45   100.508   100.334         100.363  100.618   454
-fast_hot    56.97   89.048    88.921          88.938   89.197    561
+tt          61.97   100.488   100.322         100.412  100.674   454
+fast_hot    56.55   89.030    88.907          88.968   89.234    561
 ==========  ======  ========  ==============  =======  ========  =========
 
 (The record gives all five corners for the first three columns.) The PMOS
-raises the gain by half. The transimpedance moves up by only 0.49 %
-(0.042 dB), because the error is about (1 + RF/RS)/A and A was already
+raises the gain by half. The transimpedance moves up by only 0.50 %
+(0.043 dB), because the error is about (1 + RF/RS)/A and A was already
 near 40. RB's share of the input
 halves what the PMOS would otherwise give. 2 MHz lies only 4.4 corners
-above f_c, where the coupling's phase still matters. So the figure to
-compare there is the three-node model (``in``, ``out``, ``gp`` with RB to
-a quiet pbias) at 2 MHz, not the plateau. With pbias held by 10 uF on a
-copy of the tree, the simulation is within 0.03 % of it.
+above f_c, where the coupling's phase still matters. So the three-node
+model (``in``, ``out``, ``gp`` with RB to a quiet pbias) is also evaluated
+at 2 MHz, where it reads below the plateau. With pbias held by 10 uF on a
+copy of the tree, the simulation lies between the two. It is 0.09 % above
+the model and 0.08 % below the plateau at tt, and 0.07 % from each at
+fast_hot.
 
-The tree itself reads 0.25 % (tt) and 0.29 % (fast_hot) higher than with
+The tree itself reads 0.26 % (tt) and 0.30 % (fast_hot) higher than with
 pbias held, because pbias is not quiet in the front end. The
 post-amplifier's tails swing with the signal, with ``tailn`` at about 0.69
-times ``sig_out``. ``ibias`` moves by 621 V per A of photocurrent at
+times ``sig_out``. ``ibias`` moves by 630 V per A of photocurrent at
 2 MHz and at tt, against 100 kV per A at ``sig_out``. pbias moves by
-1012 V per A at 2 MHz and by 2788 V per A at 10 MHz (record part 1c, all
+1027 V per A at 2 MHz and by 2780 V per A at 10 MHz (record part 1c, all
 five corners alike). With pbias held, ``ibias`` still moves by as much
-(612 V per A at tt), so the signal reaches ``ibias`` without passing
+(621 V per A at tt), so the signal reaches ``ibias`` without passing
 through pbias. Among the nodes that a device couples to ``ibias``, only
 the tails carry signal that does not come from ``ibias`` itself. They
 couple through the gate-drain capacitance of the tail sinks XMTP and
@@ -181,10 +183,10 @@ equivalent, and the TIA is a two-node circuit::
 The zero at (gm - 1/RF)/C_F lies near 7 GHz and is left out below. The
 node capacitances add up as follows (tt, record part 1, ``model tt``):
 
-* Ci = 1.369 pF: Cpd 1000 fF, NMOS gate to vss 250.4 fF, RF's end
-  33.7 fF, RS's end 5.8 fF, pedestal drains 14.8 fF, and CC in series with
-  the rest of ``gp`` 64.8 fF.
-* Co = 0.420 pF: the post-amplifier's input 354.0 fF, NMOS and PMOS drains
+* Ci = 1.369 pF: Cpd 1000 fF, NMOS gate to vss 249.9 fF, RF's end
+  33.7 fF, RS's end 5.8 fF, pedestal drains 14.7 fF, and CC in series with
+  the rest of ``gp`` 64.6 fF.
+* Co = 0.420 pF: the post-amplifier's input 353.7 fF, NMOS and PMOS drains
   32.3 fF, RF's end 33.7 fF, and 0.1 fF through ``gp``.
 * C_F = 52.0 fF: the MIM CF 40.2 fF, the NMOS gate-drain overlap 19.7 fF,
   2.6 fF through ``gp``, and RF's share -10.5 fF. The parasitic part is
@@ -213,12 +215,12 @@ from its current to ``in`` gives::
 G_post is part of the passive network, so P1 carries it, and D1 = P1 +
 gm C_F carries it through P1. P has two real roots. The lower one, f1, is
 the input node's: Ci, which is mostly the photodiode and the inverter's
-input, against Gi and RF. That is 1.17 MHz at tt. The higher one, f2, is
+input, against Gi and RF. That is 1.16 MHz at tt. The higher one, f2, is
 the output node's: Co, which is mostly the post-amplifier's input, against
-Go + 1/RF ((Go + 1/RF)/(2 pi Co) = 13.8 MHz, f2 = 14.75 MHz at tt).
+Go + 1/RF ((Go + 1/RF)/(2 pi Co) = 13.5 MHz, f2 = 14.51 MHz at tt).
 G_post, read at 30 MHz and held there, spreads the two roots apart. Near
 f2 the Miller conductance is about a quarter of that value, and without it
-the roots lie at 1.39 and 12.40 MHz at tt (``f_pole1_no_post`` and
+the roots lie at 1.38 and 12.17 MHz at tt (``f_pole1_no_post`` and
 ``f_pole2_no_post`` in the record). The damping below does not depend on
 that choice, because D holds G_post either way. The numerator puts a zero
 at fz = 1/(2 pi RF C_F). The closed loop's denominator is D = P + gm Yf,
@@ -250,27 +252,27 @@ At the drawn CF (record part 1b; BW and peaking of ``sig_out`` over its
 corner      f1     f2     fz     T0     fn    zeta   zeta   CF     BW       BW       peaking  peaking  CF
             MHz    MHz    MHz           MHz          no CF  fF     formula  tia_op   formula  tia_op   flat fF
 ==========  =====  =====  =====  =====  ====  =====  =====  =====  =======  =======  =======  =======  =======
-tt          1.17   14.75  29.72  48.9   29.3  0.755  0.397  40.2   27.49    27.43    0.042    0.135    34.6
-ss          1.19   14.18  30.45  49.4   29.2  0.733  0.379  40.2   28.27    28.10    0.041    0.172    37.1
-ff          1.14   15.35  28.99  48.3   29.4  0.777  0.416  40.2   26.67    26.74    0.044    0.103    32.0
-slow_cold   1.09   14.21  24.92  51.5   28.5  0.829  0.374  47.5   23.87    24.12    0.041    0.049    34.2
-fast_hot    1.29   15.94  36.05  45.9   31.1  0.699  0.419  33.7   31.61    31.27    0.049    0.252    34.6
+tt          1.16   14.51  29.71  48.8   28.9  0.748  0.395  40.2   27.41    27.37    0.043    0.141    35.3
+ss          1.19   13.94  30.45  49.2   28.8  0.726  0.377  40.2   28.18    28.03    0.042    0.184    37.9
+ff          1.13   15.11  28.98  48.2   29.0  0.770  0.414  40.2   26.61    26.69    0.044    0.104    32.7
+slow_cold   1.08   13.91  24.92  51.3   28.0  0.819  0.371  47.5   23.86    24.11    0.042    0.052    35.1
+fast_hot    1.28   15.74  36.04  45.8   30.8  0.694  0.418  33.7   31.48    31.16    0.053    0.270    35.3
 ==========  =====  =====  =====  =====  ====  =====  =====  =====  =======  =======  =======  =======  =======
 
 Without the MIM, C_F is the parasitic 11.8 fF alone. The loop's damping
-would then be 0.40 at tt, and the formula gives 2.7 dB of peaking
+would then be 0.39 at tt, and the formula gives 2.8 dB of peaking
 (``zeta_no_cf``, ``peaking_no_cf_db``). The zero at 30 MHz, on top
-of wn, brings zeta to 0.755. CF and RF both spread with the passives, and
-the zero with their product. So the damping is least at fast_hot (0.699,
-with fz at 36 MHz) and most at slow_cold (0.829, with fz at 25 MHz), while
-fn stays within 28.5 to 31.1 MHz. The drawn CF is at the formula's flat
-point at fast_hot (33.7 against 34.6 fF). At the other corners it is above
+of wn, brings zeta to 0.748. CF and RF both spread with the passives, and
+the zero with their product. So the damping is least at fast_hot (0.694,
+with fz at 36 MHz) and most at slow_cold (0.819, with fz at 25 MHz), while
+fn stays within 28.0 to 30.8 MHz. The drawn CF is just under the formula's
+flat point at fast_hot (33.7 against 35.3 fF). At the other corners it is above
 it, which trades bandwidth at slow_cold for peaking at fast_hot, as the
 note on TIA sizing describes.
 
 The bandwidth here is that of ``sig_out``. The ``ac`` bench reads
-``outp - outn``, which adds the post-amplifier's own pole: 25.10 MHz at tt
-and 21.99 MHz at slow_cold (record, lines ``ac``).
+``outp - outn``, which adds the post-amplifier's own pole: 25.02 MHz at tt
+and 21.95 MHz at slow_cold (record, lines ``ac``).
 
 The CF sweep
 ~~~~~~~~~~~~
@@ -288,25 +290,25 @@ swept in frequency and read as the deck reads the simulation:
 corner      side um  CF fF  zeta   BW MHz   BW MHz  BW MHz   pk dB    pk dB   pk dB
                                    formula  model   tia_op   formula  model   tia_op
 ==========  =======  =====  =====  =======  ======  =======  =======  ======  =======
-tt          2.6      30.25  0.672  31.35    31.12   30.93    0.083    0.157   0.383
-tt          2.8      34.81  0.710  29.55    29.48   29.29    0.042    0.055   0.239
-tt          3.0      39.69  0.750  27.68    27.76   27.60    0.042    0.028   0.142
-tt          3.2      44.89  0.793  25.77    25.98   25.89    0.042    0.026   0.083
-tt          3.4      50.41  0.838  23.87    24.19   24.18    0.042    0.025   0.050
-tt          3.6      56.25  0.884  22.04    22.43   22.49    0.042    0.023   0.034
-fast_hot    2.6      25.09  0.633  34.93    34.30   34.39    0.223    0.329   0.548
-fast_hot    2.8      29.02  0.663  33.41    32.93   32.94    0.110    0.185   0.389
-fast_hot    3.0      33.23  0.696  31.78    31.47   31.42    0.051    0.082   0.263
-fast_hot    3.2      37.72  0.731  30.07    29.92   29.86    0.047    0.033   0.174
-fast_hot    3.4      42.50  0.767  28.31    28.31   28.26    0.047    0.028   0.116
-fast_hot    3.6      47.56  0.805  26.53    26.66   26.65    0.047    0.026   0.079
+tt          2.6      30.25  0.666  31.19    30.97   30.79    0.098    0.181   0.413
+tt          2.8      34.81  0.704  29.43    29.37   29.19    0.044    0.068   0.258
+tt          3.0      39.69  0.744  27.60    27.69   27.53    0.043    0.029   0.149
+tt          3.2      44.89  0.786  25.72    25.95   25.85    0.043    0.027   0.082
+tt          3.4      50.41  0.830  23.86    24.18   24.17    0.043    0.025   0.051
+tt          3.6      56.25  0.876  22.04    22.44   22.51    0.043    0.024   0.042
+fast_hot    2.6      25.09  0.629  34.73    34.12   34.22    0.243    0.354   0.581
+fast_hot    2.8      29.02  0.659  33.23    32.78   32.80    0.124    0.205   0.415
+fast_hot    3.0      33.23  0.691  31.64    31.35   31.31    0.056    0.095   0.281
+fast_hot    3.2      37.72  0.725  29.97    29.83   29.78    0.048    0.037   0.183
+fast_hot    3.4      42.50  0.761  28.24    28.25   28.21    0.048    0.029   0.117
+fast_hot    3.6      47.56  0.799  26.49    26.62   26.63    0.048    0.027   0.076
 ==========  =======  =====  =====  =======  ======  =======  =======  ======  =======
 
 The odd sides are in the record. Over the whole sweep at both corners the
-formula's bandwidth is within -2.0 % to +1.6 % of the simulation's, and
-the model's within -0.3 % to +0.7 %. From 2.6 to 3.6 um at tt the
+formula's bandwidth is within -2.1 % to +1.5 % of the simulation's, and
+the model's within -0.3 % to +0.6 %. From 2.6 to 3.6 um at tt the
 simulated bandwidth falls by 0.32 MHz per fF of CF, and the formula's by
-0.36 MHz per fF. fn barely moves (29.7 to 28.6 MHz at tt), so the
+0.35 MHz per fF. fn barely moves (29.4 to 28.3 MHz at tt), so the
 bandwidth is bought with damping.
 
 The peaking does not follow the formula, and the record shows why. The
@@ -318,41 +320,42 @@ corner      side um  pk dB      pk dB      pk dB    pk dB      BW MHz
                      formula    model      pbias    tree       pbias held
                                            held                / tree
 ==========  =======  =========  =========  =======  =========  =========
-tt          2.6      0.081      0.155      0.267    0.383      30.98 / 30.93
-tt          3.02     0.042      0.028      0.031    0.135      27.43 / 27.43
-tt          3.6      0.042      0.023      0.023    0.034      22.43 / 22.49
-fast_hot    2.6      0.216      0.325      0.443    0.548      34.47 / 34.39
-fast_hot    3.02     0.048      0.073      0.130    0.252      31.30 / 31.27
-fast_hot    3.6      0.047      0.026      0.026    0.079      26.63 / 26.65
+tt          2.6      0.095      0.179      0.299    0.413      30.84 / 30.79
+tt          3.02     0.043      0.029      0.036    0.141      27.36 / 27.37
+tt          3.6      0.043      0.024      0.028    0.042      22.44 / 22.51
+fast_hot    2.6      0.236      0.351      0.476    0.581      34.29 / 34.22
+fast_hot    3.02     0.052      0.086      0.149    0.270      31.19 / 31.16
+fast_hot    3.6      0.048      0.027      0.032    0.076      26.60 / 26.63
 ==========  =======  =========  =========  =======  =========  =========
 
 Three things set the gap:
 
 * pbias carries about 0.1 dB of the tree's peaking at the drawn CF
-  (0.135 against 0.031 dB at tt, 0.252 against 0.130 dB at fast_hot), and
+  (0.141 against 0.036 dB at tt, 0.270 against 0.149 dB at fast_hot), and
   0.10 to 0.12 dB at 2.6 um. It leaves the bandwidth within 0.3 %. This is
   the path through the tails and ``ibias`` of part 1. At the drawn CF it
-  is half of the peaking of ``sig_out`` at fast_hot.
+  is nearly half of the peaking of ``sig_out`` at fast_hot.
 * With pbias held and zeta above 0.75, the model and the simulation agree
-  to 0.003 dB. The peaking is then only the step from 10 kHz to the
+  to 0.005 dB. The peaking is then only the step from 10 kHz to the
   plateau, less the early roll-off of a well-damped loop. The formula
-  treats that step as immediate and so reads 0.042 dB.
+  treats that step as immediate and so reads 0.043 dB at tt and
+  0.048 dB at fast_hot.
 * Below zeta = 0.7 the peaking turns steep in zeta. The two-pole form's
-  own peaking grows from 0 at zeta = 0.70 to 0.18 dB at 0.63 (the ``pk
+  own peaking grows from 0 at zeta = 0.70 to 0.20 dB at 0.63 (the ``pk
   own`` column of the record). There the model reads low by 0.06 to
-  0.12 dB, and the two-pole formula by more. A peaking of 0.130 dB at
-  fast_hot with pbias held, less the step of 0.047 dB, points to a
-  damping near 0.66 against the formula's 0.699. Something that both
-  leave out therefore lowers the damping by about 5 %. The candidates are
+  0.13 dB, and the two-pole formula by more. A peaking of 0.149 dB at
+  fast_hot with pbias held, less the step of 0.048 dB, points to a
+  damping near 0.65 against the formula's 0.694. Something that both
+  leave out therefore lowers the damping by about 6 %. The candidates are
   RF's distribution beyond first order, the NMOS's nonreciprocal
   drain-gate capacitance, and the post-amplifier's Miller conductance,
   taken as one value at 30 MHz. The record does not separate them.
 
-The formula, then, gives the bandwidth to 2 % and the damping to about
-5 %. It also gives the design rule: zeta rises with
+The formula, then, gives the bandwidth to about 2 % and the damping to
+about 6 %. It also gives the design rule: zeta rises with
 T0 w1 w2/wz = gm C_F/P2, that is, with the inverter's gm times the
 effective feedback capacitance. Below a zeta of about 0.72 it reads the
-peaking low, by 0.08 dB at fast_hot and the drawn CF. Above 0.75 it reads
+peaking low, by 0.10 dB at fast_hot and the drawn CF. Above 0.75 it reads
 it high, by up to 0.02 dB, because it takes the step from 10 kHz as
 immediate. pbias adds about 0.1 dB to the peaking in this front end. The
 specification's peaking (``ac``, at ``outp - outn``) is taken on the
