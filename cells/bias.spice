@@ -5,10 +5,10 @@
 * 40/1 so the tail sinks run near weak inversion, vdsat 0.05 V at slow_cold
 XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* post-amplifier tail sinks, 10:1
+* post-amplifier tail sinks, 10.8:1
 * wide for a low vdsat, 0.12 V is left to them at slow_cold under light
-XMTP tailp ibias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 ad=116 as=116 pd=800.58 ps=800.58
-XMTN tailn ibias vss vss sky130_fd_pr__nfet_01v8 W=400 L=1 ad=116 as=116 pd=800.58 ps=800.58
+XMTP tailp ibias vss vss sky130_fd_pr__nfet_01v8 W=432 L=1 ad=125.28 as=125.28 pd=864.58 ps=864.58
+XMTN tailn ibias vss vss sky130_fd_pr__nfet_01v8 W=432 L=1 ad=125.28 as=125.28 pd=864.58 ps=864.58
 
 * PMOS reference for both tias, 10 uA, 1:8 to each tia PMOS
 * A 20 uA photocurrent edge drives about 4 uA through the signal tia's RB
