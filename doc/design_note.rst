@@ -6,7 +6,7 @@ leaves a small transimpedance error, and CF puts a zero in its loop that
 damps the peaking of the loop's two poles. Both are derived below and set
 beside simulation. Every figure quoted comes from
 ``sweeps/design_note.txt``, which ``make note`` (``scripts/note.tcl``)
-writes. The last run made 38 simulations, one at a time, in 63 s of wall
+writes. The last run made 38 simulations, one at a time, in 55 s of wall
 time.
 
 Every run is ``signoff sim ... --schematic``. The core is therefore the
@@ -128,8 +128,8 @@ corner      A_high  Zt_high   Zt at 2 MHz,    2 MHz,   2 MHz,    fc
                     plateau   three-node      pbias    tia_op    kHz
                               model           held
 ==========  ======  ========  ==============  =======  ========  =========
-tt          61.97   100.488   100.322         100.412  100.674   454
-fast_hot    56.55   89.030    88.907          88.968   89.234    561
+tt          61.97   100.488   100.324         100.417  100.711   454
+fast_hot    56.55   89.030    88.908          88.971   89.268    561
 ==========  ======  ========  ==============  =======  ========  =========
 
 (The record gives all five corners for the first three columns.) The PMOS
@@ -141,17 +141,17 @@ above f_c, where the coupling's phase still matters. So the three-node
 model (``in``, ``out``, ``gp`` with RB to a quiet pbias) is also evaluated
 at 2 MHz, where it reads below the plateau. With pbias held by 10 uF on a
 copy of the tree, the simulation lies between the two. It is 0.09 % above
-the model and 0.08 % below the plateau at tt, and 0.07 % from each at
+the model and 0.07 % below the plateau at tt, and 0.07 % from each at
 fast_hot.
 
-The tree itself reads 0.26 % (tt) and 0.30 % (fast_hot) higher than with
+The tree itself reads 0.29 % (tt) and 0.33 % (fast_hot) higher than with
 pbias held, because pbias is not quiet in the front end. The
 post-amplifier's tails swing with the signal, with ``tailn`` at about 0.69
-times ``sig_out``. ``ibias`` moves by 630 V per A of photocurrent at
+times ``sig_out``. ``ibias`` moves by 684 V per A of photocurrent at
 2 MHz and at tt, against 100 kV per A at ``sig_out``. pbias moves by
-1027 V per A at 2 MHz and by 2780 V per A at 10 MHz (record part 1c, all
+1115 V per A at 2 MHz and by 2897 V per A at 10 MHz (record part 1c, all
 five corners alike). With pbias held, ``ibias`` still moves by as much
-(621 V per A at tt), so the signal reaches ``ibias`` without passing
+(674 V per A at tt), so the signal reaches ``ibias`` without passing
 through pbias. Among the nodes that a device couples to ``ibias``, only
 the tails carry signal that does not come from ``ibias`` itself. They
 couple through the gate-drain capacitance of the tail sinks XMTP and
@@ -186,7 +186,7 @@ node capacitances add up as follows (tt, record part 1, ``model tt``):
 * Ci = 1.369 pF: Cpd 1000 fF, NMOS gate to vss 249.9 fF, RF's end
   33.7 fF, RS's end 5.8 fF, pedestal drains 14.7 fF, and CC in series with
   the rest of ``gp`` 64.6 fF.
-* Co = 0.420 pF: the post-amplifier's input 353.7 fF, NMOS and PMOS drains
+* Co = 0.422 pF: the post-amplifier's input 356.3 fF, NMOS and PMOS drains
   32.3 fF, RF's end 33.7 fF, and 0.1 fF through ``gp``.
 * C_F = 52.0 fF: the MIM CF 40.2 fF, the NMOS gate-drain overlap 19.7 fF,
   2.6 fF through ``gp``, and RF's share -10.5 fF. The parasitic part is
@@ -195,8 +195,8 @@ node capacitances add up as follows (tt, record part 1, ``model tt``):
 The post-amplifier's input is the gate row of its input device, with the
 drain and source gains (``outp`` and ``tailn`` over ``sig_out``) read from
 the same run at 30 MHz, near every run's natural frequency (28 to 32 MHz).
-Its real part is 354 fF, and the Miller gain's phase gives a conductance
-G_post = 6.3 uS. G_post loads ``out`` as Go does, but it comes from the
+Its real part is 356 fF, and the Miller gain's phase gives a conductance
+G_post = 5.9 uS. G_post loads ``out`` as Go does, but it comes from the
 phase of the Miller gains, which grows with frequency, and it is absent at
 DC. It is therefore kept in the s terms of Yo, where it gives
 G_post (Ci + C_F), and left out of the DC terms D0 and P0. At 30 MHz,
@@ -215,12 +215,12 @@ from its current to ``in`` gives::
 G_post is part of the passive network, so P1 carries it, and D1 = P1 +
 gm C_F carries it through P1. P has two real roots. The lower one, f1, is
 the input node's: Ci, which is mostly the photodiode and the inverter's
-input, against Gi and RF. That is 1.16 MHz at tt. The higher one, f2, is
+input, against Gi and RF. That is 1.17 MHz at tt. The higher one, f2, is
 the output node's: Co, which is mostly the post-amplifier's input, against
-Go + 1/RF ((Go + 1/RF)/(2 pi Co) = 13.5 MHz, f2 = 14.51 MHz at tt).
+Go + 1/RF ((Go + 1/RF)/(2 pi Co) = 13.5 MHz, f2 = 14.31 MHz at tt).
 G_post, read at 30 MHz and held there, spreads the two roots apart. Near
 f2 the Miller conductance is about a quarter of that value, and without it
-the roots lie at 1.38 and 12.17 MHz at tt (``f_pole1_no_post`` and
+the roots lie at 1.38 and 12.11 MHz at tt (``f_pole1_no_post`` and
 ``f_pole2_no_post`` in the record). The damping below does not depend on
 that choice, because D holds G_post either way. The numerator puts a zero
 at fz = 1/(2 pi RF C_F). The closed loop's denominator is D = P + gm Yf,
@@ -252,27 +252,27 @@ At the drawn CF (record part 1b; BW and peaking of ``sig_out`` over its
 corner      f1     f2     fz     T0     fn    zeta   zeta   CF     BW       BW       peaking  peaking  CF
             MHz    MHz    MHz           MHz          no CF  fF     formula  tia_op   formula  tia_op   flat fF
 ==========  =====  =====  =====  =====  ====  =====  =====  =====  =======  =======  =======  =======  =======
-tt          1.16   14.51  29.71  48.8   28.9  0.748  0.395  40.2   27.41    27.37    0.043    0.141    35.3
-ss          1.19   13.94  30.45  49.2   28.8  0.726  0.377  40.2   28.18    28.03    0.042    0.184    37.9
-ff          1.13   15.11  28.98  48.2   29.0  0.770  0.414  40.2   26.61    26.69    0.044    0.104    32.7
-slow_cold   1.08   13.91  24.92  51.3   28.0  0.819  0.371  47.5   23.86    24.11    0.042    0.052    35.1
-fast_hot    1.28   15.74  36.04  45.8   30.8  0.694  0.418  33.7   31.48    31.16    0.053    0.270    35.3
+tt          1.17   14.31  29.71  48.8   28.8  0.744  0.392  40.2   27.49    27.43    0.043    0.148    35.8
+ss          1.20   13.75  30.45  49.2   28.7  0.723  0.374  40.2   28.25    28.08    0.042    0.192    38.3
+ff          1.14   14.90  28.98  48.2   29.0  0.766  0.411  40.2   26.70    26.76    0.044    0.111    33.2
+slow_cold   1.09   13.70  24.92  51.3   28.0  0.815  0.368  47.5   23.95    24.17    0.042    0.056    35.6
+fast_hot    1.30   15.55  36.04  45.8   30.7  0.691  0.415  33.7   31.55    31.23    0.056    0.276    35.7
 ==========  =====  =====  =====  =====  ====  =====  =====  =====  =======  =======  =======  =======  =======
 
 Without the MIM, C_F is the parasitic 11.8 fF alone. The loop's damping
 would then be 0.39 at tt, and the formula gives 2.8 dB of peaking
 (``zeta_no_cf``, ``peaking_no_cf_db``). The zero at 30 MHz, on top
-of wn, brings zeta to 0.748. CF and RF both spread with the passives, and
-the zero with their product. So the damping is least at fast_hot (0.694,
-with fz at 36 MHz) and most at slow_cold (0.819, with fz at 25 MHz), while
-fn stays within 28.0 to 30.8 MHz. The drawn CF is just under the formula's
-flat point at fast_hot (33.7 against 35.3 fF). At the other corners it is above
+of wn, brings zeta to 0.744. CF and RF both spread with the passives, and
+the zero with their product. So the damping is least at fast_hot (0.691,
+with fz at 36 MHz) and most at slow_cold (0.815, with fz at 25 MHz), while
+fn stays within 28.0 to 30.7 MHz. The drawn CF is below the formula's
+flat point at fast_hot (33.7 against 35.7 fF). At the other corners it is above
 it, which trades bandwidth at slow_cold for peaking at fast_hot, as the
 note on TIA sizing describes.
 
 The bandwidth here is that of ``sig_out``. The ``ac`` bench reads
-``outp - outn``, which adds the post-amplifier's own pole: 25.02 MHz at tt
-and 21.95 MHz at slow_cold (record, lines ``ac``).
+``outp - outn``, which adds the post-amplifier's own pole: 25.31 MHz at tt
+and 22.23 MHz at slow_cold (record, lines ``ac``).
 
 The CF sweep
 ~~~~~~~~~~~~
@@ -290,25 +290,25 @@ swept in frequency and read as the deck reads the simulation:
 corner      side um  CF fF  zeta   BW MHz   BW MHz  BW MHz   pk dB    pk dB   pk dB
                                    formula  model   tia_op   formula  model   tia_op
 ==========  =======  =====  =====  =======  ======  =======  =======  ======  =======
-tt          2.6      30.25  0.666  31.19    30.97   30.79    0.098    0.181   0.413
-tt          2.8      34.81  0.704  29.43    29.37   29.19    0.044    0.068   0.258
-tt          3.0      39.69  0.744  27.60    27.69   27.53    0.043    0.029   0.149
-tt          3.2      44.89  0.786  25.72    25.95   25.85    0.043    0.027   0.082
-tt          3.4      50.41  0.830  23.86    24.18   24.17    0.043    0.025   0.051
-tt          3.6      56.25  0.876  22.04    22.44   22.51    0.043    0.024   0.042
-fast_hot    2.6      25.09  0.629  34.73    34.12   34.22    0.243    0.354   0.581
-fast_hot    2.8      29.02  0.659  33.23    32.78   32.80    0.124    0.205   0.415
-fast_hot    3.0      33.23  0.691  31.64    31.35   31.31    0.056    0.095   0.281
-fast_hot    3.2      37.72  0.725  29.97    29.83   29.78    0.048    0.037   0.183
-fast_hot    3.4      42.50  0.761  28.24    28.25   28.21    0.048    0.029   0.117
-fast_hot    3.6      47.56  0.799  26.49    26.62   26.63    0.048    0.027   0.076
+tt          2.6      30.25  0.663  31.25    31.03   30.84    0.108    0.189   0.423
+tt          2.8      34.81  0.700  29.50    29.44   29.24    0.045    0.072   0.266
+tt          3.0      39.69  0.740  27.68    27.75   27.59    0.043    0.030   0.157
+tt          3.2      44.89  0.782  25.81    26.01   25.91    0.043    0.027   0.089
+tt          3.4      50.41  0.826  23.94    24.24   24.23    0.043    0.025   0.056
+tt          3.6      56.25  0.872  22.13    22.49   22.57    0.043    0.024   0.045
+fast_hot    2.6      25.09  0.625  34.78    34.19   34.27    0.259    0.365   0.591
+fast_hot    2.8      29.02  0.656  33.29    32.85   32.86    0.134    0.213   0.423
+fast_hot    3.0      33.23  0.688  31.71    31.42   31.38    0.060    0.100   0.287
+fast_hot    3.2      37.72  0.722  30.05    29.90   29.85    0.048    0.038   0.189
+fast_hot    3.4      42.50  0.758  28.32    28.31   28.28    0.048    0.029   0.124
+fast_hot    3.6      47.56  0.795  26.58    26.69   26.69    0.048    0.027   0.083
 ==========  =======  =====  =====  =======  ======  =======  =======  ======  =======
 
 The odd sides are in the record. Over the whole sweep at both corners the
-formula's bandwidth is within -2.1 % to +1.5 % of the simulation's, and
-the model's within -0.3 % to +0.6 %. From 2.6 to 3.6 um at tt the
+formula's bandwidth is within -1.9 % to +1.5 % of the simulation's, and
+the model's within -0.3 % to +0.7 %. From 2.6 to 3.6 um at tt the
 simulated bandwidth falls by 0.32 MHz per fF of CF, and the formula's by
-0.35 MHz per fF. fn barely moves (29.4 to 28.3 MHz at tt), so the
+0.35 MHz per fF. fn barely moves (29.3 to 28.2 MHz at tt), so the
 bandwidth is bought with damping.
 
 The peaking does not follow the formula, and the record shows why. The
@@ -320,18 +320,18 @@ corner      side um  pk dB      pk dB      pk dB    pk dB      BW MHz
                      formula    model      pbias    tree       pbias held
                                            held                / tree
 ==========  =======  =========  =========  =======  =========  =========
-tt          2.6      0.095      0.179      0.299    0.413      30.84 / 30.79
-tt          3.02     0.043      0.029      0.036    0.141      27.36 / 27.37
-tt          3.6      0.043      0.024      0.028    0.042      22.44 / 22.51
-fast_hot    2.6      0.236      0.351      0.476    0.581      34.29 / 34.22
-fast_hot    3.02     0.052      0.086      0.149    0.270      31.19 / 31.16
-fast_hot    3.6      0.048      0.027      0.032    0.076      26.60 / 26.63
+tt          2.6      0.105      0.187      0.306    0.423      30.89 / 30.84
+tt          3.02     0.043      0.029      0.037    0.148      27.43 / 27.43
+tt          3.6      0.043      0.024      0.028    0.045      22.50 / 22.57
+fast_hot    2.6      0.252      0.362      0.486    0.591      34.34 / 34.27
+fast_hot    3.02     0.055      0.090      0.152    0.276      31.26 / 31.23
+fast_hot    3.6      0.048      0.027      0.032    0.083      26.67 / 26.69
 ==========  =======  =========  =========  =======  =========  =========
 
 Three things set the gap:
 
 * pbias carries about 0.1 dB of the tree's peaking at the drawn CF
-  (0.141 against 0.036 dB at tt, 0.270 against 0.149 dB at fast_hot), and
+  (0.148 against 0.037 dB at tt, 0.276 against 0.152 dB at fast_hot), and
   0.10 to 0.12 dB at 2.6 um. It leaves the bandwidth within 0.3 %. This is
   the path through the tails and ``ibias`` of part 1. At the drawn CF it
   is nearly half of the peaking of ``sig_out`` at fast_hot.
@@ -341,11 +341,11 @@ Three things set the gap:
   treats that step as immediate and so reads 0.043 dB at tt and
   0.048 dB at fast_hot.
 * Below zeta = 0.7 the peaking turns steep in zeta. The two-pole form's
-  own peaking grows from 0 at zeta = 0.70 to 0.20 dB at 0.63 (the ``pk
+  own peaking grows from 0 at zeta = 0.70 to 0.21 dB at 0.63 (the ``pk
   own`` column of the record). There the model reads low by 0.06 to
-  0.13 dB, and the two-pole formula by more. A peaking of 0.149 dB at
+  0.12 dB, and the two-pole formula by more. A peaking of 0.152 dB at
   fast_hot with pbias held, less the step of 0.048 dB, points to a
-  damping near 0.65 against the formula's 0.694. Something that both
+  damping near 0.65 against the formula's 0.691. Something that both
   leave out therefore lowers the damping by about 6 %. The candidates are
   RF's distribution beyond first order, the NMOS's nonreciprocal
   drain-gate capacitance, and the post-amplifier's Miller conductance,
