@@ -50,7 +50,7 @@ First review
        ``tests/test_trim.tcl`` with a curve that drifts between calls,
        which must fail.
    * - A series voltage injection at the inverter output reads
-       Tv = T(1 + Zs/Zl) + Zs/Zl, and |Tv| never crosses unity, so no
+       Tv = T(1 + Zs/Zl) + Zs/Zl, and ``|Tv|`` never crosses unity, so no
        margin can be read.
      - Blocks stability.
      - Tian's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), with the
@@ -576,3 +576,197 @@ one more case. It has no row of its own and is open.
        keep the signal off ``ibias``.
      - ``make note`` (``sweeps/design_note.txt``, the runs with ``pbias``
        held).
+
+Review of the drawn core as built
+---------------------------------
+
+The core as first drawn went to a fresh review with its layout script, its
+GDS and its extraction. The review computed each finger's distance to its
+diffusion ends from the GDS, simulated the core with those distances,
+tabulated the extracted capacitances of both halves and ran ``core_ac``
+with the asymmetries taken out one at a time. It ran no DRC or LVS of its
+own. The same review found that the start-up fix of the time could not
+work, which is the first row. Every figure in the last column is from the
+final ``make signoff`` (``signoff run`` of both configurations, each ending
+SIGNOFF PASS) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A diode of unit geometry charges its own gates on its own current
+       (49 fF through 0.47 V on 4.7 nA, about 5 us), so it cannot land
+       ``nbias`` within a microsecond. A short diode moves the unit current
+       by 6 to 13 % over the corners and has more threshold mismatch, while
+       the trim reach had 3 % to spare.
+     - Blocked the start-up redesign and the trim reach.
+     - The unit is 1.2/5, and a 46-finger diode of 2/1 takes about 1 uA
+       from the bench current's NMOS mirror through a PMOS mirror. The
+       regulator and its timer are gone. The trim reach is held with the
+       reference's 3-sigma mismatch in it (note on start-up).
+     - ``startup`` (at most 3.49 us), ``startup_mismatch`` (3.55 us),
+       ``startup_brownout`` (3.41 us), ``startup_late_bias`` (1.91 us)
+       and ``startup_slow_ramp`` (0 us) at every CI corner, the worst at
+       slow_cold. ``trim_reach`` at least 7.13 mV (ss), and 5.65 mV at ss
+       with low passives and -40 C in ``make crossings``, where every
+       start-up row is met too (at most 3.69 us).
+   * - Length of diffusion. The signal fingers sat at the ends of the NMOS
+       row (1.18 against at least 4.74 um from the edge, PMOS 0.88 against
+       1.47 um), and with each finger's ``sa`` and ``sb`` the TIA outputs
+       differed by 10.6 mV at tt. No netlist carried ``sa`` or ``sb``.
+     - Blocked the trim on silicon (21.7 mV at the outputs against a
+       reach near 14 mV).
+     - Both TIAs' fingers are placed from one plan in which they share
+       every diffusion distance, and ``make layout`` writes each finger's
+       ``sa`` and ``sb`` into the extracted netlist and the schematic
+       core.
+     - ``core_offset`` (under 1e-6 mV at tt and slow_cold, limit 1.5 mV).
+       ``offset``, ``trim`` and ``trim_30`` run with the drawn ``sa`` and
+       ``sb`` (sigma 4.23 mV at tt, at most 0.57 and 0.63 mV trimmed).
+   * - The two RF chains were wired differently, so one middle node
+       carried 1.83 fF to vss against 0.99 fF and the halves differed by
+       0.94 % at 20 MHz.
+     - Cost margin on supply rejection.
+     - Each side's segments are neighbour pairs crossed between the two
+       arrays, every link in met1.
+     - ``core_halves`` at most 0.021 % (slow_cold), limit 0.3 %.
+   * - The input trunks ran 107 um side by side, so 1.64 % of the signal
+       reached ``out_ref`` at 20 MHz.
+     - Cost margin on the differential output.
+     - vss shields run between the two sides' trunks and buses.
+     - ``core_dummy_share`` at most 0.273 % (ss), limit 0.3 %.
+   * - The extraction counts each MIM's met4 over its own bottom plate as
+       plate-to-plate capacitance on top of the device's value (53.2 fF on
+       CC, 1.05 fF on a CF unit).
+     - tool: the extraction. Costs margin on peaking.
+     - Listed on ``signoff/pending`` as ``mim_plate_extraction``. The front
+       end's peaking and bandwidth are held with those plates taken out
+       too.
+     - ``peaking_without_plates`` (0.310 dB at fast_hot) and
+       ``bandwidth_without_plates`` (21.29 MHz at slow_cold), bench
+       ``ac_plates``.
+   * - The dummy's 1 pF MIM does not follow the photodiode's coupling to
+       the supplies, so a supply step reaches outp - outn.
+     - Open.
+     - Held for the supply rejection work after the receive lane, and
+       listed on ``signoff/pending`` as ``dummy_supply_coupling``.
+     - ``core_ac`` prints the halves' largest difference for 10 mV on the
+       supply (146 uV at tt). No row holds it yet.
+
+The redesign brought four more findings of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A feed taken from ``pbias`` carries XMPD's mismatch into the LSB
+       (reference sigma 6.38 % at slow_cold against 2.89 %).
+     - Would have cost the trim reach.
+     - The feed comes from the bench current's NMOS mirror. The form is
+       kept as the patch ``feed_from_pbias``.
+     - ``trim_sweep`` prints ``reference_sigma_pct`` (2.89 % at
+       slow_cold, ``signoff sim signoff/vantia.toml trim_sweep --corner
+       slow_cold --samples 0``).
+   * - The pbias follower around XMPD is a feedback loop whose margin no
+       bench showed, and XMPD keeps only about 25 mV over its vdsat at
+       fast_hot.
+     - Unknown until run.
+     - A loop bench of its own with a 60 degree row.
+     - ``pbias_stability``, at least 90.6 degrees at every CI corner
+       and 90.3 degrees over the crossings.
+   * - The smaller unit raises the units' own mismatch, which could make
+       the carry to code 16 non-monotonic.
+     - Would break the trim search.
+     - The unit keeps 1.2/5, whose current sigma of 4.5 % at slow_cold
+       stays under the 5 % that the carry allows.
+     - ``dac_monotonic``, smallest step 0.39 LSB over 30 samples at
+       slow_cold.
+   * - The larger LSB that holds the reach widens the residual after trim,
+       and the 0.5 mV stretch row misses on some samples.
+     - Stretch row only.
+     - None within a 5-bit DAC that must reach 5.4 mV at ss with low
+       passives and -40 C. Listed on ``signoff/pending`` as
+       ``stretch_trim``.
+     - ``trim_stretch``, 0.571 mV at slow_cold on 2 of 50 samples.
+   * - After the redraw the shielded core brings the dummy's wander near
+       0.06 mV at fast_hot, which the kick bench's floor of printing read
+       as a missing figure.
+     - Bench only.
+     - The kick bench prints ``ref_wander_mv`` as it is.
+     - ``pbias_kick`` at every CI corner (at most 0.143 mV).
+   * - The redraw lowered the TIA's current through ``sa`` and ``sb`` and
+       added shield capacitance at the TIA outputs, so the bandwidth at ff
+       with high passives and -40 C fell from 20.17 to 19.95 MHz.
+     - Broke a crossing.
+     - The post-amplifier's loads and degeneration are 8 % lower and its
+       tails 8 % stronger, which keeps the gain and raises its pole by
+       8 % (note on the crossings).
+     - ``make crossings``: 20.17 MHz there, gain at least 1.822 (ss, low
+       passives, 85 C).
+
+Review of the model
+-------------------
+
+The Verilog-A model went to a check on cases it was not fitted on, with
+the core extracted, at tt and slow_cold. Each fix is described in the note
+on the model's fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The outputs were ideal voltage sources, so a load moved nothing.
+       With 1 pF on each output the model read 20.78 MHz at slow_cold
+       against 19.05 MHz (+9.1 %).
+     - Blocked a chip team's use of the model.
+     - Each output is its load resistor, its own capacitance and a sink
+       steered by the pair.
+     - ``model_load``, 2.07 % at tt and 2.01 % at slow_cold, limit 3 %.
+   * - The fitted signal TIA was not the circuit (gm_p 0.407 mS against
+       the dummy's 0.909 mS, CC 0.72 pF), and the model read 4.8 % low
+       with a 1.5 pF photodiode.
+     - Blocked the model outside its one case.
+     - A third drive into each PMOS gate, no refinement of the TIAs on
+       the front end's response, and a post-amplifier of three poles and
+       three zeros.
+     - ``model_photodiode``, 0.55 % at tt and 0.74 % at slow_cold,
+       limit 3 %.
+   * - The supply current counted the bench's 10 uA of bias twice.
+     - 10.1 uA of error.
+     - ``idd`` leaves out the bias pin's and the loads' currents.
+     - ``model_supply``, 0 % at every CI corner, limit 1 %.
+   * - The model was linear, so 20 uA drove ``outp`` to 3.58 V and
+       ``outn`` to -0.53 V.
+     - Broke any system run with overload.
+     - The inverter's current, each TIA output and the pair's steering
+       are limited where the transistors limit.
+     - ``model_rails``, 0 mV beyond the rails at every CI corner, and
+       ``make pattern`` (a 20 uA burst in a PRBS7 with noise, no wrong bit
+       after it, at every corner).
+   * - The design note's f1 and f2 only followed with the post-amplifier's
+       input term in P(s), while the text put it in D1 alone.
+     - Document only.
+     - The text puts the term in P(s) and prints the roots without it.
+     - ``make note`` (``sweeps/design_note.txt``, f1 1.17 and f2
+       14.31 MHz at tt, 1.38 and 12.11 MHz without the term).
+
+Two gaps stay and have no row of their own. With 1 pF loads the model is
+about 2 % fast at every corner, because a heavier load raises the Miller
+conductance that the pair's gate-drain capacitance puts on the TIA
+outputs, which the model's TIA load, fitted with the post-amplifier in
+place, does not follow. After a 20 uA pulse the model swings 1.3 to 1.9
+times as far below its dark level as the transistors, while it recovers
+within 1.3 % of their time. Both are described in the note on the model's
+fit, with their runs.
