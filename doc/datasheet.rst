@@ -46,17 +46,17 @@ the pair times ref_out - sig_out.
 Pins
 ----
 
-The levels are the operating point of the ``kick`` bench at code 16 without
-light, before its pulse, over the five corners (vantia run, typical value
-at tt in parentheses).
+The levels are the operating point of the ``kick`` bench's deck at code 16
+without light, over the five corners (the decks of the vantia run, each
+solved with ngspice ``op``, typical value at tt in parentheses).
 
 =============  =========  ===============================  ==========================================
 pin            direction  level                            function
 =============  =========  ===============================  ==========================================
-``in``         input      0.60 to 0.70 V (0.641 V)         photodiode input of the signal TIA, held
+``in``         input      0.59 to 0.69 V (0.636 V)         photodiode input of the signal TIA, held
                                                            near the NMOS gate-source voltage
-``outp``       output     1.41 to 1.64 V (1.522 V)         positive output of the post-amplifier
-``outn``       output     1.41 to 1.64 V (1.522 V)         negative output of the post-amplifier
+``outp``       output     1.41 to 1.64 V (1.524 V)         positive output of the post-amplifier
+``outn``       output     1.41 to 1.64 V (1.524 V)         negative output of the post-amplifier
 ``ibias``      input      0.53 to 0.64 V (0.582 V)         bias current input, 10 uA into the pin
                                                            from a current source to vdd
 ``trim0``      input      0 V or vdd                       trim code, bit 0 (LSB)
@@ -116,7 +116,7 @@ worst sample at each corner. These are the figures that signoff judges.
 .. include:: characteristics.rst
 
 The noise row is taken with the core extracted. The same bench gives
-1.239 pA/rtHz at tt with the schematic core (``noise_schematic_pa`` of bench
+1.250 pA/rtHz at tt with the schematic core (``noise_schematic_pa`` of bench
 ``noise``, vantia run).
 
 Further figures of the vantia run, over the five corners with the core
@@ -125,12 +125,12 @@ extracted:
 ==========================================  ===================  ==========  ===========
 figure                                      range                tt          bench
 ==========================================  ===================  ==========  ===========
-outp - outn over photocurrent at 10 kHz     171.5 to 237.5 kOhm  205.3 kOhm  ``ac``
-one level of outp - outn, 1 uA of light     169.4 to 235.4 mV    203.2 mV    ``receive``
-latency from the input edge                 10.12 to 12.01 ns    11.15 ns    ``receive``
-eye opening at the UI centre                160.4 to 166.1 mV    166.1 mV    ``receive``
-eye opening one latency after the centre    169.2 to 234.4 mV    202.2 mV    ``receive``
-supply current, whole front end                                  374.4 uA    ``supply``
+outp - outn over photocurrent at 10 kHz     170.6 to 236.4 kOhm  204.4 kOhm  ``ac``
+one level of outp - outn, 1 uA of light     168.5 to 234.5 mV    202.3 mV    ``receive``
+latency from the input edge                 10.06 to 11.94 ns    11.08 ns    ``receive``
+eye opening at the UI centre                160.7 to 165.9 mV    165.9 mV    ``receive``
+eye opening one latency after the centre    168.2 to 233.4 mV    201.3 mV    ``receive``
+supply current, whole front end                                  386.3 uA    ``supply``
 ==========================================  ===================  ==========  ===========
 
 The ``receive`` bench drives a 1 uA PRBS7 photocurrent at 25 Mb/s and slices
@@ -169,41 +169,60 @@ Model
 ports of ``vantia``. You compile it with ``make model`` (OpenVAF) into
 ``build/model/vantia.osdi``, load it in ngspice with ``pre_osdi``, and
 instantiate it as an N device with a ``.model`` card of type ``vantia``.
-The bench ``model`` writes the card it fitted at its corner into its run
-folder as ``model_card.spice``. The trim pins are read as fractions of the
-supply, so drive them to 0 V or vdd as on the transistors.
+One card a corner is committed in ``model/cards/`` (``vantia_tt.spice``
+to ``vantia_fast_hot.spice``), written by ``make model-cards`` from the
+bench ``model``'s fit, and ``model/README.md`` shows a deck that loads one.
+Each output is the post-amplifier's fitted load resistor to vdd with its
+own capacitance, so a load that you add on ``outp`` or ``outn`` moves the
+model as it moves the circuit. The TIA outputs and the pair clip where the
+transistors clip, so the outputs stay within the supply under overload.
+The trim pins are read as fractions of the supply, so drive them to 0 V or
+vdd as on the transistors.
 
 The model is fitted from the blocks with the core extracted at each corner
 and simulated in the same run. The table compares it with the transistors
 in the vantia run (bench ``model``; noise is the highest from 1 to 20 MHz).
 
-==========  ==================  ==================  ================  ================  ==================
-corner      transimpedance      bandwidth           peaking           noise             bandwidth error
-            kOhm, model / tr.   MHz, model / tr.    dB, model / tr.   pA/rtHz, m. / tr.
-==========  ==================  ==================  ================  ================  ==================
-tt          100.02 / 100.02     23.72 / 23.69       0.078 / 0.094     1.259 / 1.278     0.11 %
-ss          99.23 / 99.27       24.15 / 24.09       0.122 / 0.124     1.270 / 1.288     0.25 %
-ff          100.72 / 100.78     23.30 / 23.29       0.055 / 0.065     1.249 / 1.267     0.06 %
-slow_cold   109.98 / 109.99     20.78 / 20.85       0.000 / 0.028     1.104 / 1.109     0.34 %
-fast_hot    88.36 / 88.57       27.15 / 27.11       0.281 / 0.247     1.380 / 1.413     0.13 %
-==========  ==================  ==================  ================  ================  ==================
+=========  ===============  =============  =============  =================  ======  ==========  ==========
+corner     transimpedance   bandwidth      peaking        noise              error,  error,      error,
+           kOhm, m. / tr.   MHz, m. / tr.  dB, m. / tr.   pA/rtHz, m. / tr.  fitted  1.5 pF      1 pF loads
+                                                                             case    photodiode
+=========  ===============  =============  =============  =================  ======  ==========  ==========
+tt         100.13 / 99.99   23.78 / 23.67  0.126 / 0.094  1.266 / 1.284      0.45 %  0.55 %      2.07 %
+ss         99.40 / 99.24    24.17 / 24.07  0.155 / 0.125  1.276 / 1.294      0.43 %  0.37 %      2.04 %
+ff         100.84 / 100.75  23.37 / 23.27  0.101 / 0.065  1.255 / 1.273      0.43 %  0.76 %      2.20 %
+slow_cold  110.06 / 109.96  20.97 / 20.86  0.031 / 0.028  1.112 / 1.116      0.50 %  0.74 %      2.01 %
+fast_hot   88.69 / 88.55    27.16 / 27.06  0.292 / 0.247  1.383 / 1.417      0.38 %  0.32 %      2.04 %
+=========  ===============  =============  =============  =================  ======  ==========  ==========
 
-The model and the transistors disagree on two figures. The model's peaking
-differs by up to 0.034 dB, and at slow_cold it shows none where the
-transistors show 0.028 dB. Its noise is up to 2.3 % low, because the fitted
-spectrum is a sum of white, 1/f and the inverter's voltage noise shaped by
-the fitted TIA. At the nominal circuit the output offset is zero in both,
-so the offset parameter carries an offset only when the model is fitted on
-a mismatch sample.
+The errors are of the -3 dB bandwidth, model against transistors. The
+model is fitted with the 1 pF photodiode and 0.5 pF loads, so the last two
+columns are cases that the fit does not see. The supply current agrees
+exactly at every corner (386.26 uA at tt, both with the bench's 10 uA of
+bias). The model's peaking is up to 0.045 dB higher (fast_hot), and its
+noise is up to 2.4 % low, because the fitted spectrum is a sum of white,
+1/f and the inverter's voltage noise shaped by the fitted TIA. With 1 pF
+loads the model is about 2 % fast at every corner, because a heavier load
+raises the Miller conductance that the pair puts on the TIA outputs, and
+the model's TIA load is the one fitted with 0.5 pF. Under a 20 uA, 2 us
+pulse the model holds outp - outn within 0.02 mV of the transistors'
+level (510.8 mV at tt), swings 247 mV below the dark level after it
+against the transistors' 156 mV, and recovers in 2096 against 2079 ns.
+At the nominal circuit the output offset is zero in both, so the offset
+parameter carries an offset only when the model is fitted on a mismatch
+sample. Every figure is from bench ``model`` in the vantia run.
 
 ``make pattern`` runs a PRBS15, once through (32767 bits) at 25 Mb/s and
 1 uA, through the model fitted at each corner, with white input noise at
 the model's density at 20 MHz added from a seeded points file. No bit was
-wrong at any corner, and the eye at the UI centre was 154.6 mV (slow_cold)
-to 160.9 mV (tt) (``sweeps/pattern.txt``). The white noise overstates the
+wrong at any corner, and the eye at the UI centre was 152.7 mV (slow_cold)
+to 159.7 mV (tt) (``sweeps/pattern.txt``). A burst of 50 bits of 20 uA in a
+PRBS7 with noise left no wrong bit from 75 bits after the burst, and the
+outputs stayed within the supply at every corner (same record). The white noise overstates the
 noise below 20 MHz, where the front end's own density is lower. Under the
 receive bench's PRBS7 without noise, the model's eye at the UI centre is
-2 to 3 % wider than the transistors' at every corner (same record).
+0.2 % (slow_cold) to 2.4 % (fast_hot) wider than the transistors' (same
+record).
 
 Trim
 ----
@@ -235,10 +254,15 @@ Let outp - outn settle after each code before you read it. A change of
 trim4 disturbs the DAC reference, which takes longer to settle than the
 other bits.
 
-In the vantia run the ``trim`` bench found codes from 7 to 29 over 30
+In the vantia run the ``trim`` bench found codes from 7 to 23 over 30
 mismatch samples at each of the five corners. The offset at code 16 ranged
-from -12.15 to +8.86 mV there. The mean step of outp - outn from code 0 to
-code 31 was 0.76 to 1.05 mV a code. The residual after trim is in rows
+from -8.23 to +11.01 mV there. The mean step of outp - outn from code 0 to
+code 31 was 0.98 to 1.24 mV a code. The lowest LSB reaches at least
+7.13 mV each way at the TIA outputs over the CI corners with the DAC
+reference at its 3-sigma mismatch (row ``trim_reach``), and 5.65 mV at ss
+with low passives and -40 C (``make crossings``). At tt the reach is
+15.4 mV at outp - outn through the pair's gain of 2.04, 3.6 times the
+untrimmed offset's sigma of 4.23 mV. The residual after trim is in rows
 ``trim`` and ``trim_30`` above.
 
 Drawn core
@@ -246,8 +270,15 @@ Drawn core
 
 The signal and dummy TIAs are drawn as one common-centroid cell,
 ``tia_core``, which is DRC and LVS clean in the tia_core run. It covers
-11468 um2 (figure ``tia_core.area_um2`` of the tia_core run) in a bounding
-box of 91.24 by 125.69 um (``make layout``).
+14622 um2 (figure ``tia_core.area_um2`` of the tia_core run) in a bounding
+box of 115.23 by 126.89 um (``make layout``). Both TIAs' fingers share
+every diffusion distance, and ``make layout`` writes each finger's ``sa``
+and ``sb`` into the simulated netlists, so the offset, trim and start-up
+rows include the length of diffusion. The core's systematic offset is
+under 1e-6 mV at tt and slow_cold, its two halves differ by at most
+0.021 % at 20 MHz, and the dummy output's share of a signal input is at
+most 0.273 % at 20 MHz (rows ``core_offset``, ``core_halves`` and
+``core_dummy_share`` of the tia_core run).
 
 .. image:: tia_core_layout.png
 
@@ -261,9 +292,10 @@ Not yet drawn or met
 --------------------
 
 The post-amplifier, the bias tree and the trim DAC are simulated as
-schematics with junction areas and estimated wire loads. The items below
-are open. The vantia run ends SIGNOFF OPEN, because every row that it
-misses is among them, and the tia_core run ends SIGNOFF PASS.
+schematics with junction areas and estimated wire loads, and the limiting
+amplifier and the DC offset-cancellation loop are not built yet. Both runs
+end SIGNOFF PASS, because every row that CI holds is met at every CI
+corner. The items below stay open, each on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -282,25 +314,27 @@ misses is among them, and the tia_core run ends SIGNOFF PASS.
      - 18.6 MHz
      - ``make crossings``, ``make attempts``
    * - Bandwidth stretch goal of 25 MHz.
-     - 20.83 MHz at slow_cold
+     - 20.84 MHz at slow_cold
      - vantia run
-   * - Start-up over mismatch at ff with high passives and 85 C. The start-up
-       regulator lands off target and its timer fires late.
-     - 5.53 us on sample 8, 1 of 10 samples over 5 us
-     - ``make crossings``
-   * - Start-up after a 10 us brown-out. The timer still holds 0.48 to
-       0.64 V when the supply returns and turns the regulator off before
-       the DAC reference has landed.
-     - 7.71 us at slow_cold, 5.77 us at ff, 5.12 us at tt
-     - vantia run, bench ``startup_brownout``
-   * - Start-up with the bias current 50 us late. The timer charges before
-       the bias arrives, with the same effect.
-     - 8.95 us at slow_cold
-     - vantia run, bench ``startup_late_bias``
+   * - Trim stretch goal of 0.5 mV.
+     - 0.571 mV at slow_cold, 2 of 50 samples over
+     - vantia run
+   * - The extraction counts each MIM's met4 over its own bottom plate on
+       top of the device's value. The rows with those plates taken out
+       stand in.
+     - 0.310 dB of peaking at fast_hot, 21.29 MHz at slow_cold
+     - vantia run, bench ``ac_plates``
+   * - The dummy's 1 pF MIM does not follow the photodiode's coupling to
+       the supplies.
+     - 146 uV between the halves for 10 mV on vdd at tt
+     - tia_core run, bench ``core_ac``
+   * - Limiting amplifier and DC offset-cancellation loop.
+     - not built
+     -
 
 No row holds the recovery after a large input. After a 20 uA, 10 us
-photocurrent pulse, outp - outn reads 130 to 171 mV below its dark level
-0.2 us after the pulse ends and 33 to 72 mV below it after 1 us (bench
+photocurrent pulse, outp - outn reads 131 to 171 mV below its dark level
+0.2 us after the pulse ends and 33 to 73 mV below it after 1 us (bench
 ``kick``, vantia run), so a 1 uA bit shortly after such a pulse can be read
 as a zero.
 
