@@ -770,3 +770,84 @@ place, does not follow. After a 20 uA pulse the model swings 1.3 to 1.9
 times as far below its dark level as the transistors, while it recovers
 within 1.3 % of their time. Both are described in the note on the model's
 fit, with their runs.
+
+Review of the bias, core and post-amplifier changes
+---------------------------------------------------
+
+The DAC reference's redesign, the redrawn core with its ``sa`` and ``sb``,
+the post-amplifier's 8 % mend and the model's output stage and limits went
+to one fresh reviewer with the specification and the change alone. It made
+about 54 single-thread ngspice runs with fixed seeds, at the CI corners, at
+the recorded crossings and at seven more crossings at 1.71 and 1.89 V, and
+did not run the whole of ``signoff run``, DRC, LVS, ``trim``, ``offset``,
+``receive``, ``kick``, ``core_ac`` or the start-up benches through
+signoff. It showed three cases, none of which a CI row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Over 10 mismatch samples at ss with low passives and 85 C, the
+       peaking exceeds 0.5 dB on some samples, the more so at 1.71 V
+       (nominal 0.419 dB there, 0.499 dB with the MIM plates taken out).
+       ``make crossings`` reads 0.517 dB on 1 of 10 samples at 1.8 V and
+       0.543 dB on 2 of 10 at 1.71 V, and without the plates 0.604 and
+       0.630 dB on 5 and 6 of 10.
+       The post-amplifier's mend adds 0.025 to 0.03 dB a sample, and the
+       tree before it missed on 2 of 10 samples as well.
+     - Costs margin at a crossing under mismatch. No row of the
+       specification is held there.
+     - Open. The reviewer saw the peaking sort with ``pbias`` and
+       proposed a larger XMPD. A test copy with XMPD and its sink four
+       times wider (not a design, it costs 30 uA) left the samples at
+       0.350 to 0.543 dB, so XMPD is not the cause, and the spread most
+       likely comes from the TIA's own devices. The peaking and the
+       bandwidth crossings share one window of RF times CF, which the
+       bandwidth miss at ff with high passives and 85 C already shows is
+       used up. Listed on ``signoff/pending`` as ``crossings_mismatch``.
+     - ``make crossings``: rows ``peaking_mismatch`` and
+       ``peaking_mismatch_without_plates`` at ``ss_lowrc_hot`` and
+       ``ss_lowrc_hot_1v71``.
+   * - Over 10 mismatch samples at ff with high passives and -40 C, the
+       crossing that the post-amplifier's mend was made for, the
+       bandwidth falls under 20 MHz on some samples. The reviewer's decks
+       read 19.99 MHz at 1.8 V and 19.88 MHz at 1.71 V. ``make
+       crossings``, with signoff's own samples, reads at least 20.04 MHz
+       at 1.8 V and 19.94 MHz on 1 of 10 at 1.71 V. With the MIM plates
+       taken out every sample reads at least 20.34 MHz.
+     - Costs margin at a crossing under mismatch, on the pessimistic
+       netlist only.
+     - Open, with the case above.
+     - ``make crossings``: rows ``bandwidth_mismatch`` and
+       ``bandwidth_mismatch_without_plates`` at ``ff_highrc_cold`` and
+       ``ff_highrc_cold_1v71``.
+   * - The model's bandwidth does not follow average light. With 2 uA of
+       DC light at slow_cold the model reads 20.94 MHz against the
+       transistors' 16.96 MHz (+23.5 %), at tt 23.76 against 21.71 MHz;
+       with 1 uA at slow_cold it is within 2.7 %.
+     - Limits the model's use with light above 1 uA.
+     - The model's guide and the datasheet state that the model holds up
+       to 1 uA of average light. Listed on ``signoff/pending`` as
+       ``model_light``. The likely cause, not isolated by a run, is the
+       signal side's tail sink leaving saturation, which the model's
+       linear post-amplifier poles do not follow.
+     - No bench of the project's own yet. The reviewer's decks compared
+       an ``ac`` run with the light on against the model card of the same
+       corner.
+
+The probes that showed no fault: the DAC feed's headroom (XMNS2 at 0.32 V
+against a vdsat near 0.05 V at slow_cold, the unit at 4.95 to 5.97 nA),
+XMPD at 0.170 V of Vsd against 0.146 V of vdsat at fast_hot, no second
+state of the reference (a bias current 5 us before the supply settled in
+3.41 us, a droop to 1.2 V for 10 us in 0.82 us, both at slow_cold), the
+post-amplifier's gain of 1.816 to 2.140 and lit tail Vds of at least
+0.135 V over the seven added crossings, the trim reach of 5.59 mV at ss
+with low passives, -40 C and 1.71 V, the lit tail Vds of at least 0.106 V
+over 10 samples at slow_cold, the peaking over 10 samples at fast_hot (at
+most 0.357 dB) and the bandwidth over 10 samples at slow_cold (at least
+20.55 MHz), and the model with 0.2 pF loads at slow_cold (21.59 against
+21.78 MHz).

@@ -25,6 +25,19 @@ foreach corner $corners {
         flush $handle
     }
 }
+
+# Run the mismatch samples where the peaking and the bandwidth are thinnest
+foreach corner {ss_lowrc_hot ss_lowrc_hot_1v71 ff_highrc_cold ff_highrc_cold_1v71} {
+    puts "crossings: ac_plates over mismatch at $corner"
+    flush stdout
+    catch {exec signoff sim $config ac_plates --corner $corner 2>@1} output
+    puts $handle "\n## ac_plates over mismatch at $corner"
+    foreach line [split $output \n] {
+        if {[string match "Not a sign-off*" $line] || $line eq "child process exited abnormally"} continue
+        puts $handle $line
+    }
+    flush $handle
+}
 close $handle
 
 # Count the rows missed and the rows that gave no value
