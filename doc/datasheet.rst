@@ -177,7 +177,8 @@ own capacitance, so a load that you add on ``outp`` or ``outn`` moves the
 model as it moves the circuit. The TIA outputs and the pair clip where the
 transistors clip, so the outputs stay within the supply under overload.
 The trim pins are read as fractions of the supply, so drive them to 0 V or
-vdd as on the transistors.
+vdd as on the transistors. The model holds up to 1 uA of average light, and above that
+it reads more bandwidth than the transistors (``model/README.md``).
 
 The model is fitted from the blocks with the core extracted at each corner
 and simulated in the same run. The table compares it with the transistors

@@ -766,7 +766,7 @@ Two gaps stay and have no row of their own. With 1 pF loads the model is
 about 2 % fast at every corner, because a heavier load raises the Miller
 conductance that the pair's gate-drain capacitance puts on the TIA
 outputs, which the model's TIA load, fitted with the post-amplifier in
-place, does not follow. After a 20 uA pulse the model swings 1.3 to 1.9
+place, does not follow. After a 20 uA pulse the model swings 1.3 to 1.8
 times as far below its dark level as the transistors, while it recovers
 within 1.3 % of their time. Both are described in the note on the model's
 fit, with their runs.

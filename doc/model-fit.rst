@@ -36,8 +36,13 @@ recovery. The rows ``model``, ``model_bandwidth``, ``model_photodiode``,
 ``model_load``, ``model_supply`` and ``model_rails`` hold them.
 
 The fit failed in the ways below. The runs of the first four were made
-while the fit was written and are not kept, so their entries give causes
-and fixes only. The others name their runs.
+while the fit was written and are not kept, so those entries give causes
+and fixes only, apart from the dummy's share in the third, which is read
+from the current run. The figures that the later entries give before
+their fixes were made on the earlier layout of the core, before its
+redraw, the new DAC reference and the post-amplifier's 8 % mend. The
+current run, which gives the figures after each fix, is the bench
+``model`` in ``signoff run signoff/vantia.toml`` on this tree.
 
 One drive could not tell the TIA's admittances apart
   With a current into the input alone, the output follows the input by the
@@ -64,7 +69,7 @@ A lumped RF and CF could not follow the loop past 20 MHz
 The dummy's output moves with the signal
   Above about 10 MHz the pair's gates couple the dummy's output to the
   signal through the shared tails, and the dummy's closed loop answers.
-  At tt ``ref_out`` reaches 17 % of ``sig_out`` between 40 and 60 MHz, so
+  At tt ``ref_out`` reaches 16 % of ``sig_out`` between 40 and 60 MHz, so
   ``ref_out - sig_out`` is not the signal TIA's output alone. A
   post-amplifier fitted on that difference, fed by a model whose dummy
   stays still, read the front end's bandwidth low.
@@ -86,15 +91,16 @@ The outputs ignored their load
 
   Fix: each output is its load resistor to ``vdd``, its own capacitance
   and a current sink steered by the pair, fitted from a current into
-  ``outp`` with the inputs quiet (3085 Ohm and 396 fF at slow_cold). The
+  ``outp`` with the inputs quiet (2843 Ohm and 403 fF at slow_cold). The
   post-amplifier's response is fitted as a transconductance into that
-  stage. With 1 pF the model reads 19.41 MHz against 19.05 MHz at
-  slow_cold (1.92 %) and 22.24 against 21.80 MHz at tt (2.00 %). The model
-  stays about 2 % fast at every corner. A heavier load lowers the output
-  pole, which raises the Miller conductance that the pair's gate-drain
-  capacitance puts on the TIA outputs. In a run of the bench's signal deck
-  at tt with ``v(sig_out)`` written for the 1 pF case (not kept), the
-  signal TIA's output fell by 1.5 % near 25 MHz, while the transconductance
+  stage. With 1 pF the model reads 19.62 MHz against 19.23 MHz at
+  slow_cold (2.01 %) and 22.42 against 21.97 MHz at tt (2.07 %). The model
+  stays about 2 % fast at every corner (2.20 % at most, at ff). A heavier
+  load lowers the output pole, which raises the Miller conductance that the
+  pair's gate-drain capacitance puts on the TIA outputs. In a run of the
+  bench's signal deck at tt on the earlier layout, with ``v(sig_out)``
+  written for the 1 pF case (not kept), the signal TIA's output fell by
+  1.5 % near 25 MHz, while the transconductance
   into the output stage stayed within 0.3 % up to 25 MHz. The model's TIA
   load is the one fitted with 0.5 pF.
 
@@ -104,26 +110,27 @@ The signal TIA's fitted values were not the circuit's
   elements to absorb the post-amplifier fit's error, and set gm_p to
   0.407 mS at tt (0.279 mS at slow_cold) while the identical dummy fitted
   0.909 mS, RF's middle capacitance to 7.1 fF against 49.9 fF, and CC to
-  0.72 pF against 1.215 pF in the design note. Both TIAs had CC low,
-  because with no current into the PMOS gate its node equation has no
-  source term, so CC, RB and the gate's capacitances were known only as
+  0.72 pF against 1.215 pF in the design note of that time. Both TIAs had
+  CC low, because with no current into the PMOS gate its node equation has
+  no source term, so CC, RB and the gate's capacitances were known only as
   ratios. With a 1.5 pF photodiode the model read 4.8 % low at tt.
 
   Fix: a current into each PMOS gate is a third drive (the bench writes a
   copy of the extracted core with ``gp_sig`` and ``gp_ref`` as ports), no
   TIA element is refined on the front end's response, and the
   post-amplifier carries three poles and three zeros, which follow the
-  dummy's answer to the coupling within 0.88 % at tt. The two TIAs now
-  agree: gm_p 0.917 and 0.916 mS, CC 1.274 and 1.273 pF, RF's middle
-  capacitance 55.6 and 54.2 fF at tt, and gm_p 1.011 mS on both sides at
-  slow_cold against the design note's 1.025 mS. With a 1.5 pF photodiode
-  the model is within 0.26 % at tt and 0.38 % at slow_cold.
+  dummy's answer to the coupling within 0.86 % at tt. The two TIAs now
+  agree at tt, with gm_p 0.893 mS and CC 1.274 pF on both sides and RF's
+  middle capacitance 61.3 and 64.6 fF. At slow_cold gm_p is 0.981 and
+  0.980 mS against the design note's 0.996 mS. With a 1.5 pF photodiode
+  the model is within 0.55 % at tt and 0.74 % at slow_cold.
 
 A post-amplifier of two poles and a zero had a pole in the right half-plane
   Once the output stage was taken out of the post-amplifier's response,
-  what is left is nearly flat to 10 MHz, dips by 11 % near 40 MHz where
-  the dummy answers the coupling, and rises above 100 MHz. Two poles and a
-  zero returned p1 = -0.21 ns at tt, and the fit stopped.
+  what is left is nearly flat to 10 MHz, dips where the dummy answers the
+  coupling (by 11 % near 48 MHz at tt, from the signal deck of the current
+  run divided by the fitted output stage) and rises above 100 MHz. Two
+  poles and a zero returned p1 = -0.21 ns at tt, and the fit stopped.
 
   Fix: three poles and three zeros, with the Hurwitz condition checked on
   the fitted denominator. The least squares are weighted again by the last
@@ -136,7 +143,7 @@ The supply current counted the bias twice
 
   Fix: ``idd`` is the supply current less the bias pin's current and the
   loads' currents, which the output stage draws itself. The model now
-  reads the transistors' supply current at every corner (374.40 uA at tt).
+  reads the transistors' supply current at every corner (386.26 uA at tt).
 
 The model had no limits
   The node equations were linear, so 20 uA drove ``outp`` to 3.58 V and
@@ -146,11 +153,11 @@ The model had no limits
   most its bias current (a tanh), and a clamp of 10 mS with a 5 mV knee
   holds each TIA output at the levels where the transistors clip with
   20 uA into and out of the input. The pair steers the loads' current with
-  f(x) = x/(1 + |x|^n)^(1/n), n fitted from the DC sweep (7.35 at tt,
-  13.2 at slow_cold), and the total falls from its dark value to the one
+  ``f(x) = x/(1 + |x|^n)^(1/n)``, n fitted from the DC sweep (7.63 at tt,
+  14.7 at slow_cold), and the total falls from its dark value to the one
   that the fully steered pair keeps. The outputs therefore stay between
   ``vdd`` less the loads' drop and ``vdd``. Under a 20 uA pulse the model
-  holds outp - outn within 0.3 mV of the transistors' level.
+  holds outp - outn within 0.2 mV of the transistors' level.
 
 The model swung too far after an overload
   During a 20 uA pulse the PMOS gate relaxes to pbias through RB, so when
@@ -164,14 +171,14 @@ The model swung too far after an overload
 
   Fix: the NMOS's current moves by gm_n dv (1 + dv/(2 V_c)) until it turns
   off, with V_c fitted from a DC sweep of a current into the signal PMOS
-  gate (0.443 V at tt, 0.291 V at slow_cold) where both devices stay in
+  gate (0.442 V at tt, 0.286 V at slow_cold) where both devices stay in
   saturation. Its slope at the operating point stays gm_n, so no AC figure
-  moves. The swing below the dark level is now 1.3 to 1.9 times the
-  transistors' (248 against 155 mV at tt, 178 against 132 mV at
-  slow_cold), and the model recovers within 1.3 % of the transistors' time
-  at every corner (2086 against 2075 ns at tt, 2592 against 2579 ns at
+  moves. The swing below the dark level is now 1.3 to 1.8 times the
+  transistors' (247 against 156 mV at tt, 175 against 134 mV at
+  slow_cold), and the model recovers within 1.7 % of the transistors' time
+  at every corner (2096 against 2079 ns at tt, 2608 against 2589 ns at
   slow_cold). The row ``model_rails`` holds the outputs within the rails,
   and the bench prints the swing and the recovery beside the transistors'.
 
-The figures above come from ``signoff sim signoff/vantia.toml model
---corner C --samples 0`` at each corner C.
+You can run the bench at one corner with ``signoff sim
+signoff/vantia.toml model --corner C --samples 0``.

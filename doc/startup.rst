@@ -33,16 +33,19 @@ The trim DAC and the pedestal are unit NMOS sinks whose gates all sit on
 =========================  ==============================  =====================================
 device                     size                            job
 =========================  ==============================  =====================================
-unit (XU1 to XU31, XPED)   1.2/5                           one LSB, about 5.2 nA at tt
+unit (XU1 to XU31, XPED)   1.2/5                           one LSB, about 5.4 nA at tt
 nbias diode (XMD1 to 46)   46 fingers of 2/1 in parallel   sets nbias from the feed
 feed sinks (XMNS1, 2)      8/1, two in series              1 uA from the bench current's XMR
 feed mirror (XMFD, XMFF)   4/10 each                       turns the sink into a source
 =========================  ==============================  =====================================
 
 The units keep their 1:1 ratio with the pedestal, so code 16 still balances
-it. The diode runs at about 12 times a unit's current density, so the feed
-lands ``nbias`` within 1 mV 1.0 to 1.2 us after the 1 us supply ramp
-(``nbias_land_us`` of ``startup`` over the five corners). Its conductance is
+it. A unit sinks 5.39 nA at tt (the DAC's current at code 31 less that at
+code 0, over 31, in the bench ``model``). The diode runs at about 12 times
+a unit's current density, so the feed lands ``nbias`` within 1 mV 1.0 to
+1.2 us after the 1 us supply ramp (``nbias_land_us`` of ``startup`` over
+the five corners). Both figures come from ``signoff run
+signoff/vantia.toml`` on this tree. Its conductance is
 about 13 times that of the former 16-unit diode, which also holds the DAC's
 drain kicks down. No timer or regulator is left.
 
@@ -83,8 +86,10 @@ The fix works on the gate charge over the current at both ends of the node.
   at slow_cold (``feed_from_pbias`` below). The feed sinks have 16 um2 and
   the PMOS pair runs in strong inversion at a low gm/I.
 
-The supply current rises from 374.4 to 376.2 uA at tt (``signoff sim
-signoff/vantia.toml supply --corner tt``).
+On the earlier layout of the core, before its redraw and the
+post-amplifier's 8 % mend, the supply current rose from 374.4 to 376.2 uA at
+tt with this reference (``signoff sim signoff/vantia.toml supply --corner
+tt``). ``signoff run signoff/vantia.toml`` on this tree reads 386.3 uA.
 
 Trim reach
 ~~~~~~~~~~
@@ -112,40 +117,41 @@ figure                   meaning
 
 The bench checks the diode's finger count against the feed current and
 stops if they disagree. Each figure below is from ``signoff sim
-signoff/vantia.toml trim_sweep --corner C --samples 0``, or ``signoff sim
-sweeps/crossings.toml trim_sweep --corner C --samples 0`` at a crossing.
+signoff/vantia.toml trim_sweep --corner C --samples 0`` on this tree, or
+from ``signoff sim sweeps/crossings.toml trim_sweep --corner C --samples 0``
+at a crossing (``make crossings``, ``sweeps/crossings.txt``).
 
 ==============  ===========  ===========  =========  ====================
 corner          LSB (mV)     reach (mV)   sigma (%)  reach, 3 sigma (mV)
 ==============  ===========  ===========  =========  ====================
-tt              0.540        8.10         2.37       7.54
-ss              0.511        7.66         2.37       7.14
-ff              0.570        8.54         2.37       7.96
-slow_cold       0.545        8.17         2.89       7.49
-fast_hot        0.529        7.93         2.04       7.46
-ss_cold_1v89    0.556        8.34         2.88       7.65
-ff_hot_1v71     0.521        7.81         2.05       7.35
-ss_lowrc_cold   0.411        6.17         2.89       5.66
-ss_lowrc_hot    0.467        7.01         2.05       6.59
-ff_highrc_cold  0.606        9.09         2.88       8.34
-ff_highrc_hot   0.703        10.54        2.04       9.91
+tt              0.539        8.09         2.37       7.53
+ss              0.510        7.66         2.37       7.13
+ff              0.569        8.54         2.37       7.95
+slow_cold       0.544        8.16         2.89       7.48
+fast_hot        0.528        7.93         2.04       7.46
+ss_cold_1v89    0.556        8.33         2.88       7.64
+ff_hot_1v71     0.520        7.81         2.04       7.34
+ss_lowrc_cold   0.411        6.16         2.89       5.65
+ss_lowrc_hot    0.467        7.00         2.05       6.59
+ff_highrc_cold  0.605        9.08         2.88       8.33
+ff_highrc_hot   0.702        10.53        2.04       9.91
 ==============  ===========  ===========  =========  ====================
 
 The binding case is ss with low passives at -40 C, where RF is lowest
 (82.2 kOhm in ``make crossings``), and the diode's finger count is chosen to
 hold it there with about 5 % to spare. Over 30 samples at slow_cold the
-smallest step is 0.50 LSB, and ``lsb_mv`` has a sigma of 2.5 %, which also
-holds the units' own mismatch, against the 2.9 % that the bench computes
-for the reference (``signoff sim signoff/vantia.toml trim_sweep --corner
-slow_cold``).
+smallest step is 0.39 LSB (row ``dac_monotonic``), and ``lsb_mv`` has a
+sigma of 2.3 %, which also holds the units' own mismatch, against the 2.9 %
+that the bench computes for the reference (bench ``trim_sweep`` at
+slow_cold in ``signoff run signoff/vantia.toml``).
 
-The larger LSB widens the residual after trim. The row ``trim`` reads at
-most 0.563 mV and ``trim_30`` at most 0.665 mV (tt), against 1 mV, while the
-stretch row ``trim_stretch`` (0.5 mV) now misses on 4 of its 50 searches
-(``signoff sim signoff/vantia.toml trim``). A 5-bit DAC cannot hold both
+The larger LSB widens the residual after trim. In the same run the row
+``trim`` reads at most 0.571 mV (slow_cold) and ``trim_30`` at most
+0.627 mV (ff), against 1 mV, while the stretch row ``trim_stretch``
+(0.5 mV) misses on 2 of its 50 searches. A 5-bit DAC cannot hold both
 the stretch and the reach at the crossing, because RF spreads by 1.34
 between ss with low passives at -40 C and slow_cold. The untrimmed offset
-sigma is 5.01 mV (``signoff sim signoff/vantia.toml offset``).
+sigma is 4.23 mV at tt (row ``offset`` of the same run).
 
 Rejected forms
 ~~~~~~~~~~~~~~
@@ -153,7 +159,9 @@ Rejected forms
 Each form is a patch in ``sweeps/dac_reference/`` against this tree. You run
 one by applying it to a copy (``patch -p1 < sweeps/dac_reference/NAME.patch``
 in a tree from ``git archive HEAD``, with ``make layout``) and running the
-bench named in the table there.
+bench named in the table there. The table's figures were made on the
+earlier layout of the core, before its redraw and the post-amplifier's 8 %
+mend, and the forms were not run again on this tree.
 
 ===================  ====================================================  =====================================================
 patch                figures                                               run in the patched copy
@@ -186,24 +194,26 @@ Results
 ``nbias`` lands 1.0 to 1.2 us after the ramp, and the rest of each
 ``startup`` figure is the TIA's PMOS coupling node, which settles through
 its bias resistor (note below). ``startup_slow_ramp`` reads 0 because the front end
-has settled by the end of the ramp. Each figure is from ``signoff sim
-signoff/vantia.toml BENCH --corner C``, and the mismatch column gives the
-worst of 10 samples.
+has settled by the end of the ramp. Each figure is from ``signoff run
+signoff/vantia.toml`` on this tree, and the mismatch column gives the worst
+of 10 samples. You can run one bench at one corner with ``signoff sim
+signoff/vantia.toml BENCH --corner C``.
 
 =========  =======  ===========  ==========  =========  ==========
 corner     startup  10 samples   brown-out   late bias  slow ramp
 =========  =======  ===========  ==========  =========  ==========
-tt         2.48     2.51         2.43        1.33       0
-ss         2.39     2.42         2.33        1.31       0
-ff         2.56     2.59         2.52        1.36       0
-slow_cold  3.47     3.52         3.40        1.82       0
-fast_hot   1.56     1.62         1.53        1.00       0
+tt         2.48     2.51         2.43        1.37       0
+ss         2.39     2.42         2.33        1.35       0
+ff         2.56     2.59         2.51        1.40       0
+slow_cold  3.49     3.55         3.41        1.91       0
+fast_hot   1.56     1.60         1.52        1.03       0
 =========  =======  ===========  ==========  =========  ==========
 
 All figures are in us. At the crossings (``signoff sim sweeps/crossings.toml
-BENCH --corner C``) the worst are 3.66 us over 10 samples at ff with high
-passives and -40 C, 3.57 us after a brown-out at the same crossing, 1.63 us
-with the late bias current and 0 for the slow ramp.
+BENCH --corner C``, recorded by ``make crossings`` on this tree) the worst
+are 3.69 us over 10 samples at ff with high passives and -40 C, 3.57 us
+after a brown-out and 1.71 us with the late bias current at the same
+crossing, and 0 for the slow ramp.
 
 PMOS coupling node under light
 ------------------------------

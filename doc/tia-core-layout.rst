@@ -114,23 +114,30 @@ corner      layout               ref_out - sig_out   outp - outn
 ==========  ===================  ==================  ==================
 tt          earlier, no sa/sb    -0.0009 mV          -0.0018 mV
 tt          earlier              -10.59 mV           -21.74 mV
-tt          redrawn              -0.0009 mV          -0.0018 mV
+tt          redrawn              -0.0017 mV          -0.0035 mV
 slow_cold   earlier, no sa/sb    -0.0021 mV          -0.0044 mV
 slow_cold   earlier              -10.98 mV           -23.71 mV
-slow_cold   redrawn              -0.0020 mV          -0.0043 mV
+slow_cold   redrawn              -0.0034 mV          -0.0072 mV
 ==========  ===================  ==================  ==================
 
 Each row comes from ``signoff sim signoff/vantia.toml offset --corner C
---samples 0`` on that layout. The earlier layout's 21.7 mV at the output
-was beyond the trim's reach of about 14 mV. The core alone reads less than
-1e-6 mV at every corner (row ``core_offset``, held within 1.5 mV at tt and
-slow_cold).
+--samples 0``. The earlier layout's rows were run before the redraw, with
+the former DAC reference and post-amplifier, and the redrawn rows on this
+tree. The earlier layout's 10.6 mV between the TIA outputs (21.7 mV at the
+output) was beyond the trim's reach, which is 8.09 mV there at tt on this
+tree (figure ``reach_mv`` of ``trim_sweep`` in ``signoff run
+signoff/vantia.toml``). The core alone reads less than 1e-6 mV at every
+corner (row ``core_offset``, held within 1.5 mV at tt and slow_cold).
 
-The absolute shift moves both TIAs together. The distances lower each
-TIA's current by about 2.6 uA (3.6 %), and the front end's supply current
-reads 369.3 uA at tt against 374.4 uA with the same layout and no ``sa`` or
-``sb`` (``signoff sim signoff/vantia.toml supply --corner tt`` on both
-netlists).
+The absolute shift moves both TIAs together. On the redrawn core, before
+the new DAC reference and the post-amplifier's 8 % mend, the distances
+lowered each TIA's current by about 2.6 uA (3.6 %), and the front end's
+supply current read 369.3 uA at tt against 374.4 uA with the same layout
+and no ``sa`` or ``sb`` (``signoff sim signoff/vantia.toml supply --corner
+tt`` on both netlists). ``signoff run signoff/vantia.toml`` on this tree
+reads 386.3 uA at tt (row ``supply``). Most of the rise comes from the
+post-amplifier's tails, which now run at 10.8 times the bias current
+instead of 10.
 
 Coupling between the two sides
 ------------------------------
@@ -147,8 +154,8 @@ photodiode beside the signal input and the 1 pF MIM on the dummy's.
 corner      halves' diff.   dummy share    supply, 10 mV on vdd
 ==========  ==============  =============  ======================
 tt          0.020 %         0.269 %        146 uV
-ss          0.020 %         0.273 %
-ff          0.020 %         0.265 %
+ss          0.020 %         0.273 %        149 uV
+ff          0.020 %         0.265 %        143 uV
 slow_cold   0.021 %         0.265 %        140 uV
 fast_hot    0.019 %         0.256 %        151 uV
 ==========  ==============  =============  ======================
@@ -217,42 +224,51 @@ extraction's plates are listed in ``signoff/pending`` as the tool's.
 ==========  ==========================  ==========================
 corner      front end, with / without   core alone, with / without
 ==========  ==========================  ==========================
-tt          23.41 / 23.87 MHz,          25.82 / 26.30 MHz,
-            0.085 / 0.121 dB            0.205 / 0.273 dB
-ss          23.80 / 24.26 MHz,          26.21 / 26.69 MHz,
-            0.113 / 0.156 dB            0.269 / 0.347 dB
-ff          23.02 / 23.47 MHz,          25.39 / 25.89 MHz,
-            0.059 / 0.086 dB            0.145 / 0.203 dB
-slow_cold   20.60 / 21.04 MHz,          23.12 / 23.65 MHz,
-            0.028 / 0.029 dB            0.033 / 0.051 dB
-fast_hot    26.80 / 27.26 MHz,          28.68 / 29.13 MHz,
-            0.231 / 0.291 dB            0.514 / 0.612 dB
+tt          23.66 / 24.11 MHz,          25.82 / 26.30 MHz,
+            0.094 / 0.134 dB            0.205 / 0.273 dB
+ss          24.05 / 24.51 MHz,          26.21 / 26.69 MHz,
+            0.125 / 0.171 dB            0.269 / 0.347 dB
+ff          23.25 / 23.71 MHz,          25.39 / 25.89 MHz,
+            0.065 / 0.095 dB            0.145 / 0.203 dB
+slow_cold   20.84 / 21.29 MHz,          23.12 / 23.65 MHz,
+            0.028 / 0.030 dB            0.033 / 0.051 dB
+fast_hot    27.04 / 27.51 MHz,          28.68 / 29.13 MHz,
+            0.247 / 0.310 dB            0.514 / 0.612 dB
 ==========  ==========================  ==========================
 
-The front-end figures come from ``signoff sim signoff/vantia.toml ac_plates
---corner C`` and the core's from ``signoff sim signoff/tia_core.toml core_ac
---corner C``. The core alone loads each output with 0.5 pF, more than the
-0.38 pF of the post-amplifier's inputs that CF is tuned against, so it
-peaks more than the front end. No row holds the core's own peaking.
+The front-end figures come from the bench ``ac_plates`` in ``signoff run
+signoff/vantia.toml`` and the core's from the bench ``core_ac`` in
+``signoff run signoff/tia_core.toml``, both on this tree. You can run one
+corner alone with ``signoff sim signoff/vantia.toml ac_plates --corner C``
+or ``signoff sim signoff/tia_core.toml core_ac --corner C``. The core alone
+loads each output with 0.5 pF, more than the 0.38 pF of the
+post-amplifier's inputs that CF is tuned against, so it peaks more than the
+front end. No row holds the core's own peaking.
 
-With the core redrawn and extracted, each front-end bench was run at every
-CI corner with ``signoff sim signoff/vantia.toml BENCH --corner C``:
+With the core redrawn and extracted, ``signoff run signoff/vantia.toml`` on
+this tree gives these figures at the CI corners (benches ``ac``, ``loop``
+and ``trim``, the last column the worst of the 30 samples of row
+``trim_30``):
 
 ==========  ===============  ==========  ========  =========  ==========
 corner      transimpedance   bandwidth   peaking   loop PM    trim, 30
 ==========  ===============  ==========  ========  =========  ==========
-tt          100.00 kOhm      23.41 MHz   0.085 dB  75.4 deg   0.440 mV
-ss          99.24 kOhm       23.80 MHz   0.113 dB  74.2 deg   0.428 mV
-ff          100.76 kOhm      23.01 MHz   0.059 dB  76.8 deg   0.467 mV
-slow_cold   109.96 kOhm      20.60 MHz   0.028 dB  81.4 deg   0.482 mV
-fast_hot    88.55 kOhm       26.80 MHz   0.231 dB  71.1 deg   0.430 mV
+tt          99.99 kOhm       23.66 MHz   0.094 dB  75.2 deg   0.494 mV
+ss          99.24 kOhm       24.05 MHz   0.125 dB  73.9 deg   0.468 mV
+ff          100.75 kOhm      23.25 MHz   0.065 dB  76.6 deg   0.627 mV
+slow_cold   109.96 kOhm      20.84 MHz   0.028 dB  81.1 deg   0.571 mV
+fast_hot    88.55 kOhm       27.04 MHz   0.247 dB  70.8 deg   0.485 mV
 ==========  ===============  ==========  ========  =========  ==========
 
-The input noise at tt is 1.278 pA/rtHz, the untrimmed offset's sigma over
-30 samples is 4.30 to 5.17 mV over the corners, the worst of 10 trimmed
-samples is 0.444 mV (ff), ``receive`` makes no wrong bit at any corner and
-``startup`` settles within 3.06 us (4.31 us over mismatch). The bandwidth at
-slow_cold fell from 20.83 to 20.60 MHz with the redraw.
+The same run reads 1.284 pA/rtHz of input noise at tt and an untrimmed
+offset sigma of 4.23 mV over 30 samples at tt (row ``offset``). At code 16
+of the trim search the same 30 samples give a sigma of 3.92 to 4.61 mV at
+the other four corners. The worst of 10 trimmed samples is 0.571 mV
+(slow_cold), ``receive`` makes no wrong bit at any corner, and ``startup``
+settles within 3.49 us (3.55 us over mismatch). The redraw lowered the
+bandwidth at slow_cold from 20.83 to 20.60 MHz, with the former DAC
+reference and post-amplifier. On this tree, with the post-amplifier's 8 %
+mend, it reads 20.84 MHz.
 
 Failures met
 ------------
@@ -270,11 +286,11 @@ Long middle link of RF
   from the top of the second array, away from the output buses.
 
 CF after extraction
-  With CF as tuned on the schematic (units of 3.2 um), the extracted front
-  end gave 20.12 MHz at slow_cold and 0.38 dB at fast_hot. Taking the whole
-  input-to-output coupling out of CF (units of 2.97 um) gave 21.53 MHz but
-  0.60 dB, because the capacitance on RF's inner nodes and on the outputs
-  also raises the peaking.
+  On the earlier layout, with CF as tuned on the schematic (units of
+  3.2 um), the extracted front end gave 20.12 MHz at slow_cold and 0.38 dB
+  at fast_hot. Taking the whole input-to-output coupling out of CF (units
+  of 2.97 um) gave 21.53 MHz but 0.60 dB, because the capacitance on RF's
+  inner nodes and on the outputs also raises the peaking.
 
   Fix: CF units 2.1 fF a side smaller than before extraction, later one
   0.1 um step smaller again (3.02 um) when the padding MIM left the
@@ -286,8 +302,8 @@ Bias tree in the core's bench
   of a bench to its layout, so the row failed as not laid out.
 
   Fix: the bench takes pbias from a plain 5/0.3 PMOS diode at the 10 uA
-  bench current, which lands within 2.1 mV of the tree's buffered
-  reference at every corner.
+  bench current, which landed within 2.1 mV of the tree's buffered
+  reference at every corner when the bench was written.
 
 Signal fingers at the diffusion's ends
   No netlist carried ``sa`` or ``sb``, so the 10.6 mV that the earlier

@@ -38,12 +38,13 @@ photocurrent source on `in`, and your own load on `outp` and `outn`.
 
 ## What the model holds
 
-The figures below come from the runs of the bench `model` that wrote the
-cards (`make model-cards`), each against the transistors at its corner.
+The figures below come from the bench `model` in `signoff run
+signoff/vantia.toml` on this tree, each against the transistors at its
+corner. That run fits the same cards that `make model-cards` wrote.
 
 - The transimpedance and the response of both TIAs from their node
   equations, so a different photodiode capacitance moves the bandwidth as
-  it does on the transistors (within 0.5 % with 1.5 pF at every corner).
+  it does on the transistors (within 0.8 % with 1.5 pF at every corner).
 - Each output's load resistor and own capacitance, so your load moves the
   bandwidth. With 1 pF on each output the model reads about 2 % more
   bandwidth than the transistors (2.2 % at most over the corners), because
@@ -53,8 +54,8 @@ cards (`make model-cards`), each against the transistors at its corner.
   for `.noise` with the photocurrent source as input.
 - The clipping of both TIAs and the post-amplifier's limiting, so an
   overload stays within the rails and recovers. After a 20 uA pulse the
-  model recovers to 10 mV of its dark level within 1.3 % of the
-  transistors' time, but it swings 1.3 to 1.9 times as far below that
+  model recovers to 10 mV of its dark level within 1.7 % of the
+  transistors' time, but it swings 1.3 to 1.8 times as far below that
   level on the way.
 - The output offset of the fitted circuit (zero at the nominal corners),
   the trim DAC's step, the supply current and the bias pin's conductance.
@@ -62,6 +63,12 @@ cards (`make model-cards`), each against the transistors at its corner.
 The card is fitted at one supply, temperature and bias current. The model
 does not follow a change in any of them, so use the card of the corner
 that you simulate and leave `.temp` and the supply at its values.
+
+The model holds up to 1 uA of average light. Above that its bandwidth does
+not follow the transistors': with 2 uA at slow_cold it reads 20.94 MHz
+against 16.96 MHz, and with 1 uA it is within 2.7 % (runs of the review of
+the latest changes, in `doc/design_review.rst`). The item is listed as
+pending (`model_light`).
 
 ## Fitting the cards again
 
