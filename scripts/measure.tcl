@@ -346,27 +346,7 @@ proc measure::recovery_time {rows start level band} {
             [expr {[lindex $rows end 1] - $level}] $band]
     }
 
-    # find the last sample outside the band
-    set outside -1
-    for {set i [expr {[llength $rows] - 1}]} {$i >= 0} {incr i -1} {
-        if {[lindex $rows $i 0] < $start} break
-        if {abs([lindex $rows $i 1] - $level) > $band} {
-            set outside $i
-            break
-        }
-    }
-    if {$outside < 0} {
-        return 0.0
-    }
-
-    # interpolate to the band's edge
-    lassign [lindex $rows $outside] t0 v0
-    lassign [lindex $rows [expr {$outside + 1}]] t1 v1
-    set d0 [expr {$v0 - $level}]
-    set d1 [expr {$v1 - $level}]
-    set edge [expr {$d0 > 0 ? $band : -$band}]
-    set settled [expr {$t0 + ($t1 - $t0) * ($d0 - $edge) / ($d0 - $d1)}]
-    return [expr {max(0.0, $settled - $start)}]
+    return [band_exit $rows $level $band $start $start]
 }
 
 # Start-up
@@ -395,10 +375,16 @@ proc measure::settle_time {rows operating_point ramp_end {tolerance 1e-3} {dead 
         error [format "outp - outn ends at %.6f V, within %.0f mV of zero" $final [expr {$dead * 1e3}]]
     }
 
-    # find the last sample outside the band
+    return [band_exit $rows $final $tolerance $ramp_end]
+}
+
+# Time after origin at which the waveform last leaves the band around level,
+# interpolated to the band's edge. With a floor, samples before it are not read.
+proc measure::band_exit {rows level band origin {floor ""}} {
     set outside -1
     for {set i [expr {[llength $rows] - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $rows $i 1] - $final) > $tolerance} {
+        if {$floor ne "" && [lindex $rows $i 0] < $floor} break
+        if {abs([lindex $rows $i 1] - $level) > $band} {
             set outside $i
             break
         }
@@ -407,12 +393,11 @@ proc measure::settle_time {rows operating_point ramp_end {tolerance 1e-3} {dead 
         return 0.0
     }
 
-    # interpolate to the band edge
     lassign [lindex $rows $outside] t0 v0
     lassign [lindex $rows [expr {$outside + 1}]] t1 v1
-    set d0 [expr {$v0 - $final}]
-    set d1 [expr {$v1 - $final}]
-    set edge [expr {$d0 > 0 ? $tolerance : -$tolerance}]
+    set d0 [expr {$v0 - $level}]
+    set d1 [expr {$v1 - $level}]
+    set edge [expr {$d0 > 0 ? $band : -$band}]
     set settled [expr {$t0 + ($t1 - $t0) * ($d0 - $edge) / ($d0 - $d1)}]
-    return [expr {max(0.0, $settled - $ramp_end)}]
+    return [expr {max(0.0, $settled - $origin)}]
 }

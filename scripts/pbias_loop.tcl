@@ -98,21 +98,7 @@ proc pbiasloop::main {} {
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel $cells
-    puts $channel "Vdd vdd 0 {vdd}"
-    foreach kind {v i} {
-        puts $channel "Ibias$kind vdd ibias$kind dc 10u"
-        puts $channel "Rbias$kind vdd ibias$kind 10Meg"
-        puts $channel "Cpd$kind in$kind 0 1p"
-        puts $channel "Iph$kind 0 in$kind dc 0"
-        puts $channel "X$kind in$kind outp$kind outn$kind ibias$kind\
-            trim0$kind trim1$kind trim2$kind trim3$kind trim4$kind vdd 0 vantia_$kind"
-        puts $channel "Cloadp$kind outp$kind 0 0.5p"
-        puts $channel "Cloadn$kind outn$kind 0 0.5p"
-        foreach bit {0 1 2 3} {
-            puts $channel "Rtrim$bit$kind trim$bit$kind 0 1k"
-        }
-        puts $channel "Rtrim4$kind trim4$kind vdd 1k"
-    }
+    loopnet::front_ends $channel
     puts $channel ".control"
     puts $channel "set num_threads=1"
     puts $channel "set wr_singlescale"
