@@ -61,39 +61,30 @@ keep-alive then carry nothing.
 Testbenches
 -----------
 
-Each bench wires ``vantia`` and ``dcoc`` as the lane does
-(``benches/dcoc_lane.spice``), with 0.5 pF on each output for the limiting
-amplifier's input, a 1 pF photodiode, 10 uA of bias through 10 MOhm and trim
-code 16.
+The loop is run on the lane by ``lane_loop``, ``lane_acquire`` and
+``lane_offset`` (see the lane's note). While the cell was designed, the same
+three benches ran on ``vantia`` and ``dcoc`` alone, with 0.5 pF on each
+output in place of the limiting amplifier's input, a 1 pF photodiode, 10 uA
+of bias through 10 MOhm and trim code 16. They were named ``dcoc_loop``,
+``dcoc_acquire`` and ``dcoc_offset``, and were replaced by the lane's
+benches once ``limamp`` was in place, so the figures below are from the
+tree in which the cell was first committed (commit b2bd31d).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Bench
-     - What it does
-   * - ``dcoc_loop``
-     - Injects a differential voltage in series with the integrator's inputs
-       and prints the loop gain at 1 Hz, its unity-gain frequency (the
-       lane's high-pass corner) and its phase margin at 150 nA, 1 uA and
-       5 uA of average light. The inputs are gates, so the break is exact.
-   * - ``dcoc_acquire``
-     - Steps the light from dark to 5 uA at 0.1 ms with a 2 ns edge and
-       prints the time until the sink's current stays within 10 % of its
-       final value.
-   * - ``dcoc_offset``
-     - Prints ``|outp - outn|`` with the loop settled under 5 uA and at
-       dark, the keep-alive, the sink's own current and the cell's supply
-       current at dark, and the sink's current with ``en`` low.
-
-You run a bench at one corner with, for example,
-``signoff sim signoff/vantia.toml dcoc_loop --corner tt``.
+``lane_loop`` injects a differential voltage in series with the
+integrator's inputs and prints the loop gain at 1 Hz, its unity-gain
+frequency (the lane's high-pass corner) and its phase margin at 150 nA,
+1 uA and 5 uA of average light. The inputs are gates, so the break is
+exact. ``lane_acquire`` steps the light from dark to 5 uA at 0.1 ms with a
+2 ns edge and prints the time until the sink's current stays within 10 % of
+its final value. ``lane_offset`` prints ``|outp - outn|`` with the loop
+settled under 5 uA and at dark, the keep-alive and the sink's current at
+dark.
 
 Results
 -------
 
 Loop gain and high-pass corner, from
-``signoff sim signoff/vantia.toml dcoc_loop --corner C --samples 0``:
+``signoff sim signoff/vantia.toml dcoc_loop --corner C --samples 0`` on that tree:
 
 .. list-table::
    :header-rows: 1
