@@ -293,8 +293,9 @@ Not yet drawn or met
 --------------------
 
 The post-amplifier, the bias tree and the trim DAC are simulated as
-schematics with junction areas and estimated wire loads, and the limiting
-amplifier and the DC offset-cancellation loop are not built yet. Both runs
+schematics with junction areas and estimated wire loads, as are the
+limiting amplifier and the DC offset-cancellation loop of the receive
+lane. Both runs
 end SIGNOFF PASS, because every row that CI holds is met at every CI
 corner. The items below stay open, each on ``signoff/pending``.
 
@@ -329,15 +330,26 @@ corner. The items below stay open, each on ``signoff/pending``.
        the supplies.
      - 146 uV between the halves for 10 mV on vdd at tt
      - tia_core run, bench ``core_ac``
-   * - Limiting amplifier and DC offset-cancellation loop.
-     - not built
-     -
+   * - Targets of the receive lane: the limiting amplifier's current and
+       the lane's supply at dark (both under their limits).
+     - 55.7 uA against 50 uA, 442.1 uA against 425 uA, at tt
+     - vantia run
 
 No row holds the recovery after a large input. After a 20 uA, 10 us
 photocurrent pulse, outp - outn reads 131 to 171 mV below its dark level
 0.2 us after the pulse ends and 33 to 73 mV below it after 1 us (bench
 ``kick``, vantia run), so a 1 uA bit shortly after such a pulse can be read
 as a zero.
+
+Receive lane
+------------
+
+The receive lane ``lane`` places a limiting amplifier behind the front end
+and closes a DC offset-cancellation loop around both. The front end keeps
+every figure above, because the lane holds ``vantia`` unchanged. The lane's
+own figures follow.
+
+.. include:: lane.rst
 
 Design note
 -----------

@@ -851,3 +851,57 @@ over 10 samples at slow_cold, the peaking over 10 samples at fast_hot (at
 most 0.357 dB) and the bandwidth over 10 samples at slow_cold (at least
 20.55 MHz), and the model with 0.2 pF loads at slow_cold (21.59 against
 21.78 MHz).
+
+Review of the receive lane plan
+-------------------------------
+
+Before the lane was built, its plan went to a fresh review with the
+specification and the whole plan. The review worked by reading and
+arithmetic, with one front-end bench at slow_cold and single-device decks.
+Every figure in the last column is from ``signoff run
+signoff/vantia.toml`` on the tree with the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Limiting-amplifier tails mirrored from the fixed bench current
+       spread gm times RL so far over the corners that four stages sized
+       for 3 each at slow_cold give 19.3 dB at fast_hot.
+     - Blocked the gain at fast_hot.
+     - The tails come from a constant-gm reference whose resistor is a
+       res_high_po 0.35 um wide, like every load, with a start-up and no
+       timer.
+     - ``lane_limamp_gain``, 33.20 to 35.45 dB over the CI corners and at
+       least 32.78 dB over the crossings (``make crossings``);
+       ``limamp_startup``, at most 0.108 us.
+   * - The front end is already 2.64 dB down at 20 MHz at slow_cold, so
+       four poles near 140 MHz and a padding MIM would take the lane under
+       20 MHz.
+     - Blocked the lane's bandwidth.
+     - Every stage's pole is at least 250 MHz at slow_cold with its real
+       load, the last one with 50 fF, and the first stage presents about
+       0.2 pF with no padding.
+     - ``lane_bandwidth``, 20.95 MHz at slow_cold; ``limamp_pole1`` to
+       ``limamp_pole4``, at least 259.9 MHz; ``limamp_input_capacitance``,
+       at most 213 fF.
+   * - A sink-only loop rails at dark on the dies whose offset needs a
+       negative sink current, and light must then slew the sink's gate
+       through its threshold.
+     - Blocked the loop at dark and the acquisition.
+     - A keep-alive PMOS source mirrored from ``ibias`` pushes 40 to
+       80 nA into ``in`` while ``dcoc_en`` is high, and is off with it.
+     - ``lane_offset_dark``, at most 3.18 mV over 10 samples a corner;
+       ``lane_keepalive``, at least 42.3 nA; ``lane_acquire`` from dark.
+   * - A weak-inversion OTA is slew-limited, and the gate's swing from
+       dark to 5 uA would take about 2 ms at slow_cold.
+     - Cost margin on acquisition.
+     - The OTA's tail rises by 16 times once one input leads the other by
+       about 150 mV, through two auxiliary pairs of 64:1, which leaves
+       G_int and the corner nearly unchanged at balance.
+     - ``lane_acquire``, at most 0.279 ms (slow_cold); ``lane_highpass_dim``
+       and ``lane_highpass_bright``, at most 1.567 kHz.

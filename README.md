@@ -49,6 +49,32 @@ The DAC reference feeds about 1 uA from the NMOS mirror into a diode of
 46 short fingers, so `nbias` lands about a microsecond after power-up with
 no start-up circuit or timer (see `doc/startup.rst`).
 
+## Receive lane
+
+The top cell `lane` (`cells/lane.spice`) holds `vantia` unchanged, a
+limiting amplifier `limamp` on its outputs and a DC offset-cancellation
+loop `dcoc`, and hands a slicer a limited signal at `dp` and `dn` with the
+average light and the offsets taken out.
+
+```
+                  +-------------------- dcoc ---------------------+
+                  |  sink <- integrator (OTA, Cint) <- outp - outn |
+                  v                                                |
+  in ---+--> vantia (front end) --- outp, outn ---+---> limamp ---> dp, dn
+        |                                         |     4 stages    (slicer, 50 fF each)
+    photodiode                          limamp input, about 0.2 pF each
+```
+
+`limamp` is four resistively loaded NMOS pairs with tails from a
+constant-gm reference whose resistor is drawn like the loads, so its gain
+of 33 to 36 dB holds over the corners. `dcoc` integrates outp - outn on
+8.3 pF with a slew-boosted OTA running on a few nanoamps, and drives a
+degenerated NMOS sink on `in`. A keep-alive source pushes 40 to 80 nA into
+`in` while `dcoc_en` is high, so the sink conducts at dark too, and
+`dcoc_en` low turns the loop off for the trim search. The lane's ports are
+in dp dn ibias trim0 trim1 trim2 trim3 trim4 dcoc_en vdd vss. See
+`doc/lane.rst`, `doc/limamp.rst` and `doc/dcoc.rst`.
+
 ## Results
 
 Every figure below comes from one run on this tree. "vantia run" is
@@ -105,6 +131,16 @@ low).
 | tia alone: peaking at tt, ss, ff | at most 0.5 dB | 0.128 dB | ss | schematic | vantia run |
 | tia alone: input noise | at most 1.2 pA/rtHz | 0.890 pA/rtHz | tt | schematic | vantia run |
 | tia alone: supply current | at most 80 uA | 75.2 uA, the tia's own supply only: the PMOS reference and its follower in `bias` (20 uA), which both TIAs share, are not counted | tt | schematic | vantia run |
+| lane: limiting amplifier gain | at least 32 dB | 33.20 dB | ff | extracted core | vantia run |
+| lane: bandwidth of dp - dn, 1 uA of light | at least 20 MHz | 20.95 MHz | slow_cold | extracted core | vantia run |
+| lane: high-pass corner, 0.15 / 5 uA of light | at most 5 kHz | 0.672 / 1.567 kHz | ff | extracted core | vantia run |
+| lane: supply current at dark | at most 450 uA | 442.1 uA | tt | extracted core | vantia run |
+| lane: input noise at dark, 1 to 20 MHz | at most 1.5 pA/rtHz | 1.310 pA/rtHz (1.377 at 5 uA of light) | tt | extracted core | vantia run |
+| lane: residual offset at outp - outn, 5 uA of light, 10 samples a corner | at most 5 mV | 4.03 mV | slow_cold | extracted core | vantia run |
+| lane: acquisition from dark to 5 uA | at most 2 ms | 0.279 ms | slow_cold | extracted core | vantia run |
+| lane: loop phase margin, 0.15 to 5 uA | at least 60 deg | 71.0 deg | ff | extracted core | vantia run |
+| lane: wrong bits, PRBS7 at 25 Mb/s, 0.3 to 10 uA peak to peak, sliced at 0 V | 0 | 0 | every corner | extracted core | vantia run |
+| lane: limamp reference start-up | at most 5 us | 0.108 us | slow_cold | schematic | vantia run |
 
 The specification holds the noise on the schematic. CI judges it with the
 core extracted (`noise_pa`), which reads higher, and the bench prints the
@@ -152,15 +188,18 @@ not judged:
 - `mim_plate_extraction`, a 'tool:' item for the plate capacitance above;
 - the model's bandwidth under more than 1 uA of average light;
 - the dummy's supply coupling, held for the supply rejection work;
-- the limiting amplifier and the DC offset-cancellation loop, not built
-  yet.
+- two targets of the lane that are not met (the limiting amplifier's
+  current and the lane's supply at dark, both under their limits), and
+  the lane's offset bench running its mismatch samples at code 16.
 
-Three planted faults, each a patch in `tests/faults/` that signoff applies
+Four planted faults, each a patch in `tests/faults/` that signoff applies
 to a copy, must be caught: the second CF unit of the tia wired to vss
 (caught by `tia_peaking`), a CF unit of the drawn core given to the dummy
-side (caught by the core's LVS), and the PMOS reference sink drawn 20/1
+side (caught by the core's LVS), the PMOS reference sink drawn 20/1
 instead of 40/1 (caught by `model_bandwidth`, the model's bandwidth at
-least 20 MHz, a row of the project's own that comes with this fault).
+least 20 MHz, a row of the project's own that comes with this fault), and
+the offset loop's sense inputs swapped in `lane`, which turns the loop into
+positive feedback (caught by `lane_offset`).
 
 The datasheet, `doc/datasheet.rst`, gives every row with its minimum,
 typical and maximum over the corners, each marked schematic, extracted or
@@ -249,6 +288,9 @@ signoff sim signoff/vantia.toml ac --corner tt
 | `postamp` | inp inn outp outn tailp tailn vdd vss | degenerated NMOS pair, res_high_po loads, 0.38 pF inputs |
 | `bias` | ibias pbias tailp tailn ped nbias vdd vss | mirror tree, PMOS reference for pbias, DAC reference, 16-unit pedestal |
 | `trimdac` | out b0 b1 b2 b3 b4 nbias vdd vss | 31 unit sinks in binary groups, switched by the trim pins |
+| `lane` | in dp dn ibias trim0 trim1 trim2 trim3 trim4 dcoc_en vdd vss | top level of the receive lane, connections only |
+| `limamp` | inp inn outp outn vdd vss | constant-gm reference, four NMOS pairs with res_high_po loads |
+| `dcoc` | sensp sensn sink en ibias vdd vss | slew-boosted OTA integrator on Cint, degenerated NMOS sink and keep-alive source on `sink`, enable switches |
 
 Trim pins take 0 V or vdd, and b4 is the MSB. The bench bias current is
 10 uA into `ibias` from a source with a finite output resistance.
@@ -282,6 +324,10 @@ and run their own decks.
 | `trim_sweep` | outp - outn over every trim code: the LSB and reach at the TIA outputs, the reach with the DAC reference at its 3-sigma mismatch, and the smallest step |
 | `noise_spectrum` | the noise spectrum from 10 kHz to 100 MHz, for the datasheet's plot (no row) |
 | `starter_op` | the self-biased starter inverter, kept as the reason for the current bias (`make starter`) |
+| `lane_ac`, `lane_supply`, `lane_noise` | the lane: limamp gain, bandwidth of dp - dn and high-pass corner under light; supply at dark; input noise at dark and under light |
+| `lane_offset`, `lane_acquire`, `lane_loop` | the offset loop on the lane: residual offset and keep-alive, acquisition from dark to 5 uA, loop gain broken at the integrator's inputs |
+| `lane_receive` | PRBS7 at 25 Mb/s at 0.3, 1, 3 and 10 uA peak to peak, sliced at 0 V at dp - dn (`scripts/lane_receive.tcl`) |
+| `limamp_ac`, `limamp_offset`, `limamp_startup` | the limiting amplifier alone: gain, stage poles, input capacitance, offset, and its reference's start-up |
 
 The trim search sets codes with `alter` on the trim-pin sources and `op`,
 never `reset`, so one mismatch sample stays drawn. It runs a successive
