@@ -353,3 +353,45 @@ case "prbs: PRBS15 has period 32767 with 16384 ones and a longest run of 15 ones
     lassign [measure::longest_run [lrange $bits 0 32766] 1] first last
     expect_equal [expr {$last - $first + 1}] 15
 }
+
+# Lane receive slicer
+
+set lane_script [file join $root scripts lane_receive.tcl]
+
+proc lane_waves {dir flipped_level} {
+    foreach level {0.3 1 3 10} {
+        set bits $::bits
+        if {$level eq $flipped_level} {
+            set bits [flip $bits 9]
+        }
+        write_table [file join $dir lane_receive_$level] {time vdiff} [received $bits 0.28 13e-9 -0.14]
+    }
+}
+
+case "lane_receive.tcl: four clean levels give no error" {
+    set dir [folder lane_clean]
+    lane_waves $dir none
+    lassign [post $::lane_script $dir] code output message
+    expect_equal $code 0
+    expect_equal [figure $output errors] 0
+    expect_equal [figure $output errors_0p3] 0
+    expect_equal [figure $output crossing_ns_10] 13.000
+    expect_equal [figure $output eye_mv_1] 280.0
+}
+
+case "lane_receive.tcl: a flipped bit at 3 uA counts once" {
+    set dir [folder lane_flip]
+    lane_waves $dir 3
+    lassign [post $::lane_script $dir] code output message
+    expect_equal $code 0
+    expect_equal [figure $output errors_3] 1
+    expect_equal [figure $output errors_10] 0
+    expect_equal [figure $output errors] 1
+}
+
+case "lane_receive.tcl: a missing level fails" {
+    set dir [folder lane_missing]
+    lane_waves $dir none
+    file delete [file join $dir lane_receive_10]
+    expect_failure $::lane_script $dir "lane_receive: *lane_receive_10 is missing"
+}
