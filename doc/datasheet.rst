@@ -330,6 +330,15 @@ corner. The items below stay open, each on ``signoff/pending``.
        the supplies.
      - 146 uV between the halves for 10 mV on vdd at tt
      - tia_core run, bench ``core_ac``
+   * - The lane's loop starts with its integrator at vss after
+       ``dcoc_en`` rises or at power-up, and takes milliseconds to reach
+       the sink's threshold, with wrong bits meanwhile.
+     - 2.0 to 2.3 ms at 0.15 uA, 5.3 to 10.0 ms at dark
+     - review of the lane as built (``doc/design_review.rst``)
+   * - The limiting amplifier's gain in the lane over mismatch, moved by
+       its own offset at DC.
+     - under 32 dB on 6 of 10 samples at tt
+     - review of the lane as built
    * - Targets of the receive lane: the limiting amplifier's current and
        the lane's supply at dark (both under their limits).
      - 55.7 uA against 50 uA, 442.1 uA against 425 uA, at tt

@@ -905,3 +905,81 @@ signoff/vantia.toml`` on the tree with the lane.
        G_int and the corner nearly unchanged at balance.
      - ``lane_acquire``, at most 0.279 ms (slow_cold); ``lane_highpass_dim``
        and ``lane_highpass_bright``, at most 1.567 kHz.
+
+Review of the receive lane as built
+-----------------------------------
+
+The lane as first built went to one fresh reviewer with the specification
+and the change alone. It made about 75 ngspice runs at the CI corners and
+at seven crossings, with decks of its own for the loop's enable, the
+operating point over mismatch and an over-range light step, and did not
+run the whole of ``signoff run`` or the planted fault. It showed three
+cases and one figure off the architecture's estimate. None of them breaks a
+row that CI holds, and all stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After ``dcoc_en`` rises, and likewise at power-up, the integrator
+       starts at vss. The error that reaches the OTA (about 12 mV at dark,
+       30 to 47 mV at 0.15 uA) is under the boost's threshold, so the sink
+       reaches 90 % of its current only after 2.0 to 2.3 ms at 0.15 uA and
+       5.3 to 10.0 ms at dark. A 0.3 uA PRBS7 started 1 ms after the enable
+       at slow_cold read 126 of 254 bits wrong, and 0 with the integrator
+       preset to its settled level.
+     - Blocks receiving for milliseconds after each enable or power-up.
+       No row holds it.
+     - Open. The reviewer proposes precharging Cint while ``dcoc_en`` is
+       low to a replica of the sink's gate at dark, with the sink's gate
+       held at vss by its own switch. The architecture asks for the
+       integrator's output held at vss while the loop is off, so the fix
+       changes that statement and needs its own review. Listed on
+       ``signoff/pending`` as ``lane_enable_acquire``.
+     - The reviewer's decks only. No bench of the project's own yet; it
+       comes with the fix.
+   * - The limiting amplifier's own offset, with the loop's residual,
+       moves its last stage toward its limit at DC, so its small-signal
+       gain in the lane falls under 32 dB on 6 of 10 mismatch samples at
+       tt (26.5 to 28.6 dB, and 5.8 dB on one). ``lane_limamp_gain`` is
+       held on the nominal circuit only (34.33 dB). The signal of the
+       lowest light (about 60 mV peak to peak at outp - outn) is far
+       larger than these offsets, so wrong bits are not expected, but that
+       was not run.
+     - Costs the gain row over mismatch.
+     - Open. An offset cancellation of the limiting amplifier itself, or
+       less gain ahead of the last stage's limit. Listed on
+       ``signoff/pending`` as ``lane_limamp_offset``.
+     - The reviewer's run of ``lane_ac`` over 10 samples at tt.
+   * - At ff with high passives the limiting amplifier's stage poles fall
+       under 250 MHz (236.6 to 244.5 MHz at 85 C, 245.7 MHz for stage 3 at
+       -40 C). The architecture asks for 250 MHz at slow_cold, where they
+       read 259.9 MHz at the least.
+     - Information. The lane's bandwidth there, 18.75 MHz, is the front
+       end's own crossing miss.
+     - None taken. The lane's bandwidth miss is listed with the front
+       end's.
+     - ``make crossings`` (``lane_ac``); the reviewer's ``limamp_ac`` at
+       the crossings.
+   * - During the 10 uA pattern at slow_cold the post-amplifier's dark-side
+       tail falls to 0.040 V, against the architecture's estimate of about
+       0.07 V.
+     - Information. The pattern is received without a wrong bit.
+     - None needed for the rows. ``lane_receive`` prints the figure.
+     - ``lane_receive`` at every corner (0.040 to 0.095 V).
+
+The probes that showed no fault: ``lane_ac`` at seven crossings (gain
+32.78 to 36.58 dB, corner at most 1.73 kHz), ``limamp_ac`` at the same
+crossings (gain at least 32.89 dB), ``lane_offset`` with 2 or 3 samples at
+five crossings (residual at most 1.84 mV, at dark at most 2.41 mV,
+keep-alive at least 44.4 nA), ``lane_acquire`` at three crossings (0.12 to
+0.21 ms), a step from 10 uA of average light to 0.15 uA (the integrator
+rails at vdd and recovers within 10 % in 0.81 ms at slow_cold), and
+``lane_receive`` at slow_cold. The reviewer read the benches' measures and
+found the loop break exact, the crossings of ``lane_ac`` and the plots of
+``lane_noise`` correctly taken, and the pattern's switch from its average
+to the data before the first edge.

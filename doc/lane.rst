@@ -146,6 +146,12 @@ fast_hot    327 / 328 / 328 / 328      12.1 / 11.9 / 11.8 /   0.095
                                        12.1
 ==========  =========================  =====================  ========================
 
+.. image:: lane_eye.png
+
+Eye of dp - dn at tt for the PRBS7 at 1 uA peak to peak, with the loop
+settled at 0.5 uA of average light, bench ``lane_receive`` (``make
+plots``).
+
 The crossing time is the delay from the input's 50 % point to the point
 halfway between the output's idle and settled levels. At 10 uA the
 post-amplifier's tail on the dark side falls to 0.040 V at slow_cold, so
@@ -169,3 +175,16 @@ The architecture gives targets beside the limits. These are not met:
   The target is a sigma of 2 mV. The lane run prints no sigma, and the
   loop's first runs gave a signed sigma of 1.36 to 1.45 mV (note on the
   loop).
+
+Open cases
+----------
+
+The review of the lane as built found two open cases, both described with
+their figures and proposed fixes in the design review. After ``dcoc_en``
+rises, and at power-up, the integrator starts at vss and takes 2 to 10 ms
+to bring the sink to its current, and the lane makes wrong bits meanwhile.
+You must therefore allow that time after enabling the loop. Over mismatch,
+the limiting amplifier's own offset moves its last stage toward its limit
+at DC, so its small-signal gain in the lane falls under 32 dB on some
+samples, while the signal of the lowest light is far larger than that
+offset.

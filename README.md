@@ -188,6 +188,10 @@ not judged:
 - `mim_plate_extraction`, a 'tool:' item for the plate capacitance above;
 - the model's bandwidth under more than 1 uA of average light;
 - the dummy's supply coupling, held for the supply rejection work;
+- two open cases of the lane found by its review: the loop's slow start
+  after `dcoc_en` rises or at power-up (2 to 10 ms, with wrong bits
+  meanwhile), and the limiting amplifier's gain over mismatch
+  (`doc/design_review.rst`);
 - two targets of the lane that are not met (the limiting amplifier's
   current and the lane's supply at dark, both under their limits), and
   the lane's offset bench running its mismatch samples at code 16.
