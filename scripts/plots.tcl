@@ -302,17 +302,18 @@ proc plots::noise {} {
         [command $bench tt {}]]
 }
 
-proc plots::eye {} {
+# Fold a received waveform into two-UI traces and draw it with its slicing level
+proc plots::draw_eye {name bench file ylabel trace level level_title title} {
     variable work
-    set folder [simulate receive tt {} tt]
-    set rows [measure::read_table [file join $folder receive.txt] {time vdiff} 2]
+    set folder [simulate $bench tt {} tt]
+    set rows [measure::read_table [file join $folder $file] {time vdiff} 2]
     set ui [expr {$prbs::ui * 1e-9}]
     set traces [fold_eye $rows [expr {$prbs::idle * 1e-9}] $ui $prbs::count 0.5e-9]
     set scaled [lmap trace $traces {
         lmap row $trace {list [expr {[lindex $row 0] * 1e9}] [expr {[lindex $row 1] * 1e3}]}
     }]
-    set data [write_data [file join $work eye.dat] $scaled 1]
-    say "eye: [llength $traces] traces of two unit intervals, $prbs::count bits of $prbs::ui ns"
+    set data [write_data [file join $work $name.dat] $scaled 1]
+    say "$name: [llength $traces] traces of two unit intervals, $prbs::count bits of $prbs::ui ns"
 
     set span [expr {2 * $prbs::ui}]
     set centre [expr {$prbs::ui / 2.0}]
@@ -320,46 +321,26 @@ proc plots::eye {} {
         "set xrange \[0:$span\]" \
         "set xtics 0,10,$span" \
         "set xlabel 'time from a bit boundary at the input (ns)'" \
-        "set ylabel 'outp - outn (mV)'" \
+        "set ylabel '$ylabel'" \
         "set key top center" \
         "set offsets 0, 0, graph 0.22, graph 0.05" \
         "set arrow from $centre, graph 0 to $centre, graph 1 nohead dt 3 lc rgb '#606060'" \
         "set arrow from [expr {$centre + $prbs::ui}], graph 0 to [expr {$centre + $prbs::ui}], graph 1 nohead dt 3 lc rgb '#606060'" \
-        "plot '$data' using 1:2 with lines lw 0.7 lc rgb '#a01f77b4' title 'outp - outn, 1 uA PRBS7 at 25 Mb/s', \\" \
-        "     100 with lines lw 2 dt 2 lc rgb '#000000' title 'slicing level, 100 mV'"] \n]
-    draw eye $body [title \
-        "Eye of outp - outn at tt, extracted core, sliced at the dotted UI centres" \
-        [command receive tt {}]]
+        "plot '$data' using 1:2 with lines lw 0.7 lc rgb '#a01f77b4' title '$trace', \\" \
+        "     $level with lines lw 2 dt 2 lc rgb '#000000' title '$level_title'"] \n]
+    draw $name $body [title $title [command $bench tt {}]]
+}
+
+proc plots::eye {} {
+    draw_eye eye receive receive.txt "outp - outn (mV)" \
+        "outp - outn, 1 uA PRBS7 at 25 Mb/s" 100 "slicing level, 100 mV" \
+        "Eye of outp - outn at tt, extracted core, sliced at the dotted UI centres"
 }
 
 proc plots::lane_eye {} {
-    variable work
-    set folder [simulate lane_receive tt {} tt]
-    set rows [measure::read_table [file join $folder lane_receive_1] {time vdiff} 2]
-    set ui [expr {$prbs::ui * 1e-9}]
-    set traces [fold_eye $rows [expr {$prbs::idle * 1e-9}] $ui $prbs::count 0.5e-9]
-    set scaled [lmap trace $traces {
-        lmap row $trace {list [expr {[lindex $row 0] * 1e9}] [expr {[lindex $row 1] * 1e3}]}
-    }]
-    set data [write_data [file join $work lane_eye.dat] $scaled 1]
-    say "lane eye: [llength $traces] traces of two unit intervals at 1 uA peak to peak"
-
-    set span [expr {2 * $prbs::ui}]
-    set centre [expr {$prbs::ui / 2.0}]
-    set body [join [list \
-        "set xrange \[0:$span\]" \
-        "set xtics 0,10,$span" \
-        "set xlabel 'time from a bit boundary at the input (ns)'" \
-        "set ylabel 'dp - dn (mV)'" \
-        "set key top center" \
-        "set offsets 0, 0, graph 0.22, graph 0.05" \
-        "set arrow from $centre, graph 0 to $centre, graph 1 nohead dt 3 lc rgb '#606060'" \
-        "set arrow from [expr {$centre + $prbs::ui}], graph 0 to [expr {$centre + $prbs::ui}], graph 1 nohead dt 3 lc rgb '#606060'" \
-        "plot '$data' using 1:2 with lines lw 0.7 lc rgb '#a01f77b4' title 'dp - dn, PRBS7 at 25 Mb/s, 1 uA peak to peak, 0.5 uA average', \\" \
-        "     0 with lines lw 2 dt 2 lc rgb '#000000' title 'slicing level, 0 V'"] \n]
-    draw lane_eye $body [title \
-        "Eye of dp - dn of the receive lane at tt, loop settled, sliced at the dotted UI centres" \
-        [command lane_receive tt {}]]
+    draw_eye lane_eye lane_receive lane_receive_1 "dp - dn (mV)" \
+        "dp - dn, PRBS7 at 25 Mb/s, 1 uA peak to peak, 0.5 uA average" 0 "slicing level, 0 V" \
+        "Eye of dp - dn of the receive lane at tt, loop settled, sliced at the dotted UI centres"
 }
 
 proc plots::trim {} {
