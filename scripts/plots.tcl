@@ -303,7 +303,7 @@ proc plots::noise {} {
 }
 
 # Fold a received waveform into two-UI traces and draw it with its slicing level
-proc plots::draw_eye {name bench file ylabel trace level level_title title} {
+proc plots::draw_eye {name bench file ylabel label level level_title title} {
     variable work
     set folder [simulate $bench tt {} tt]
     set rows [measure::read_table [file join $folder $file] {time vdiff} 2]
@@ -326,7 +326,7 @@ proc plots::draw_eye {name bench file ylabel trace level level_title title} {
         "set offsets 0, 0, graph 0.22, graph 0.05" \
         "set arrow from $centre, graph 0 to $centre, graph 1 nohead dt 3 lc rgb '#606060'" \
         "set arrow from [expr {$centre + $prbs::ui}], graph 0 to [expr {$centre + $prbs::ui}], graph 1 nohead dt 3 lc rgb '#606060'" \
-        "plot '$data' using 1:2 with lines lw 0.7 lc rgb '#a01f77b4' title '$trace', \\" \
+        "plot '$data' using 1:2 with lines lw 0.7 lc rgb '#a01f77b4' title '$label', \\" \
         "     $level with lines lw 2 dt 2 lc rgb '#000000' title '$level_title'"] \n]
     draw $name $body [title $title [command $bench tt {}]]
 }
