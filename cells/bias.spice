@@ -6,7 +6,7 @@
 XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * post-amplifier tail sinks, 10.8:1
-* wide for a low vdsat, 0.12 V is left to them at slow_cold under light
+* wide for a low vdsat, 0.115 V is left to them at slow_cold under light
 XMTP tailp ibias vss vss sky130_fd_pr__nfet_01v8 W=432 L=1 ad=125.28 as=125.28 pd=864.58 ps=864.58
 XMTN tailn ibias vss vss sky130_fd_pr__nfet_01v8 W=432 L=1 ad=125.28 as=125.28 pd=864.58 ps=864.58
 

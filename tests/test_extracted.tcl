@@ -2,6 +2,10 @@
 
 source [file join $root scripts extracted.tcl]
 
+# The cases extracted_core.ext, .spice and .islands are written by hand in
+# the formats that Magic and the finger plan write, a few devices each. They
+# are not an extraction of the core.
+
 proc case_text {name} {
     global cases
     return [extracted::read_file [file join $cases $name]]
