@@ -83,7 +83,13 @@ temperature                        -40    27     85     C
 bias current into ``ibias``               10            uA
 photodiode capacitance at ``in``          1             pF
 load on ``outp`` and on ``outn``          0.5           pF
+average photocurrent into ``in``                  1      uA
 =================================  =====  =====  =====  =====
+
+The front end holds its rows up to 1 uA of average light. With 2 uA the
+bandwidth at slow_cold falls to 16.96 MHz (a run of the review of the bias,
+core and post-amplifier changes, in ``doc/design_review.rst``), and the
+receive lane's loop removes the average light.
 
 The front-end benches feed the bias current from a 10 uA source with
 10 MOhm beside it, and each trim pin through 1 kOhm from 0 V or vdd.
@@ -306,13 +312,14 @@ corner. The items below stay open, each on ``signoff/pending``.
    * - Open item
      - Best figure
      - Run
-   * - Transimpedance at the crossings of passives against transistors.
-       No res_high_po RF fits both ends of the 85 to 115 kOhm window.
+   * - Transimpedance with high passives at 85 C and with low passives at
+       -40 C, at every transistor corner. No res_high_po RF fits both ends
+       of the 85 to 115 kOhm window.
      - 82.2 kOhm at ss, low passives, -40 C, and 118.5 kOhm at ff, high
        passives, 85 C
      - ``make crossings``
-   * - Bandwidth at ff with high passives and 85 C, under 20 MHz after
-       three recorded attempts.
+   * - Bandwidth with high passives at 85 C, at every transistor corner,
+       under 20 MHz after three recorded attempts.
      - 18.6 MHz
      - ``make crossings``, ``make attempts``
    * - Bandwidth stretch goal of 25 MHz.

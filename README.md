@@ -175,9 +175,10 @@ the model's included, and every item on `signoff/pending` is printed and
 not judged:
 
 - out of reach after analysis and three recorded attempts, each with its
-  best figure: the transimpedance at two crossings (no res_high_po RF fits
-  both ends of the window, `doc/crossings.rst`) and the bandwidth at ff
-  with high passives and 85 C (`make attempts`);
+  best figure: the transimpedance with high passives at 85 C and with low
+  passives at -40 C, and the bandwidth with high passives at 85 C, at
+  every transistor corner (no res_high_po RF fits both ends of the
+  transimpedance window, `doc/crossings.rst`; `make attempts`);
 - the peaking and the bandwidth at two crossings over mismatch samples,
   found by the review of the latest changes (`make crossings`,
   `doc/design_review.rst`);
