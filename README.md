@@ -271,11 +271,11 @@ installs the Debian packages it needs (`tcl`, `tcllib`, `make`).
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 382 s of wall time on an 8-core machine from a clean clone
+`.ci/run` took 413 s of wall time on an 8-core machine from a clean clone
 with an empty HOME and the packages already installed, the core's layout,
 the receive lane's benches and both sign-off runs included. In that run the
-front end's and the lane's spec rows took 259 s and their three faults
-78 s. It has not been timed on 2 cores.
+front end's and the lane's spec rows took 279 s and their three faults
+81 s. It has not been timed on 2 cores.
 
 While you design, run one bench at one corner:
 
